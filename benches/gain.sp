@@ -1,0 +1,29 @@
+kedgegain gain: AC at 2 kHz, each of the eight codes
+* Prints gain_err_db (gain minus its nominal -2 + 2*code dB) once per code, in code order.
+.include ../circuit/kedgegain_core.spice
+.include ../circuit/kedgegain.spice
+.include fixture.spice
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+Vdd VDD 0 {vdd}
+Ibias IBIAS 0 1u
+Vinp inp_s 0 dc 0.32 ac 1
+Vinn inn_s 0 dc 0.32
+Vtin tin_s 0 dc 0.32
+Vtsel tsel_s 0 dc 0
+Vg2 g2_s 0 {vdd*b2}
+Vg1 g1_s 0 {vdd*b1}
+Vg0 g0_s 0 {vdd*b0}
+.control
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code=$c
+  reset
+  op
+  print v(outp) v(outn) v(xdut.xcore.aa) v(xdut.xcore.n3a) v(xdut.xcore.fba) v(xdut.xcore.xa) v(xdut.xcore.xca) v(xdut.xcore.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn) v(xdut.xcore.vbnc) v(ibias)
+  ac lin 1 2000 2000
+  let gdb = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+  let err = gdb[0] + 2 - 2*$c
+  echo "gain_db = $&gdb"
+  echo "gain_err_db = $&err"
+end
+.endc
+.end

@@ -1,0 +1,94 @@
+kedgegain loop: boost-loop and active-cascode-loop gain by double injection
+* Each loop is broken at its pair of core ports: a 0 V source from the driving side (n3, cgo) to
+* the driven side (g3, cg) and a current source into the driven side, per side a and b. Two AC
+* runs (Middlebrook/Tian): voltage injection gives Tv = -v(drive)/v(driven), current injection
+* gives Ti = -i/(i + 2) with i through the probe sources; T = (Tv Ti - 1)/(Tv + Ti + 2). Both sides
+* are driven together, in phase (common mode) and in antiphase (differential), at every code,
+* with both inputs at 0.165, 0.32 and 0.475 V. Each T goes to loop_<loop>_<mode>_<level>_<code>.raw;
+* the post script (kedgegain.post loop) prints each phase margin.
+.include ../circuit/kedgegain_core.spice
+.include fixture.spice
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN n3a g3a n3b g3b cgoa cga cgob cgb kedgegain_core
+Vdd VDD 0 {vdd}
+Ibias IBIAS 0 1u
+Vinp inp_s 0 dc 0.32
+Vinn inn_s 0 dc 0.32
+Vtin tin_s 0 dc 0.32
+Vtsel tsel_s 0 dc 0
+Vg2 g2_s 0 {vdd*b2}
+Vg1 g1_s 0 {vdd*b1}
+Vg0 g0_s 0 {vdd*b0}
+* boost-loop probes (M1 drain with I2 and Cc -> gates of Mg and Mc)
+Vla n3a g3a dc 0 ac 0
+Ila 0 g3a dc 0 ac 0
+Vlb n3b g3b dc 0 ac 0
+Ilb 0 g3b dc 0 ac 0
+* active-cascode probes (amplifier output -> cascode gates)
+Vca cgoa cga dc 0 ac 0
+Ica 0 cga dc 0 ac 0
+Vcb cgob cgb dc 0 ac 0
+Icb 0 cgb dc 0 ac 0
+.control
+foreach lvl 0.165 0.32 0.475
+  foreach c 0 1 2 3 4 5 6 7
+    alterparam code=$c
+    reset
+    alter vinp dc=$lvl
+    alter vinn dc=$lvl
+    foreach lp boost acasc
+      if $lp eq boost
+        set va = vla
+        set vb = vlb
+        set ia = ila
+        set ib = ilb
+        set xa = n3a
+        set xb = n3b
+        set ya = g3a
+        set yb = g3b
+      else
+        set va = vca
+        set vb = vcb
+        set ia = ica
+        set ib = icb
+        set xa = cgoa
+        set xb = cgob
+        set ya = cga
+        set yb = cgb
+      end
+      foreach md dm cm
+        if $md eq dm
+          set sgn = -1
+          set ph = 180
+        else
+          set sgn = 1
+          set ph = 0
+        end
+        alter $va acmag=1
+        alter $vb acmag=1
+        alter $vb acphase=$ph
+        alter $ia acmag=0
+        alter $ib acmag=0
+        ac dec 20 10 1g
+        set p1 = $curplot
+        let tv = -(v($xa)+$sgn*v($xb))/(v($ya)+$sgn*v($yb))
+        alter $va acmag=0
+        alter $vb acmag=0
+        alter $ia acmag=1
+        alter $ib acmag=1
+        alter $ib acphase=$ph
+        ac dec 20 10 1g
+        let il = i($va)+$sgn*i($vb)
+        let ti = -il/(il+2)
+        let t = ($p1.tv*ti-1)/($p1.tv+ti+2)
+        write loop_{$lp}_{$md}_{$lvl}_{$c}.raw t
+        alter $ia acmag=0
+        alter $ib acmag=0
+        alter $vb acphase=0
+        alter $ib acphase=0
+      end
+    end
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+kedgegain noise: integrated differential output noise, 10 Hz to 100 kHz, +12 dB
+* .noise over exactly 10 Hz..100 kHz: onoise_total is the integrated figure. The run log also
+* holds each device's share (print all in the integrated plot): the breakdown of the budget.
+* Default solver: KLU breaks .noise.
+.include ../circuit/kedgegain_core.spice
+.include ../circuit/kedgegain.spice
+.include fixture.spice
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+Vdd VDD 0 {vdd}
+Ibias IBIAS 0 1u
+.param code=7
+Vinp inp_s 0 dc 0.32 ac 1
+Vinn inn_s 0 dc 0.32
+Vtin tin_s 0 dc 0.32
+Vtsel tsel_s 0 dc 0
+Vg2 g2_s 0 {vdd*b2}
+Vg1 g1_s 0 {vdd*b1}
+Vg0 g0_s 0 {vdd*b0}
+.control
+noise v(outp,outn) vinp dec 20 10 100k
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+echo "per-device integrated output noise, V rms (10 Hz to 100 kHz):"
+print all
+.endc
+.end

@@ -1,0 +1,34 @@
+kedgegain thd: total harmonic distortion at 2 kHz, transient
+* 0.25 Vpp on INP at -2 dB (code 0) and +6 dB (code 4), 0.125 Vpp at +12 dB (code 7), INN at
+* the common mode 0.32 V. Each run covers 5 periods; kedgegain.post thd takes the last whole
+* periods of v(outp) - v(outn) for a coherent FFT and prints thd_dbc once per code.
+.include ../circuit/kedgegain_core.spice
+.include ../circuit/kedgegain.spice
+.include fixture.spice
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+Vdd VDD 0 {vdd}
+Ibias IBIAS 0 1u
+.param amp=0.125
+Vinp inp_s 0 dc 0.32 sin(0.32 {amp} 2k)
+Vinn inn_s 0 dc 0.32
+Vtin tin_s 0 dc 0.32
+Vtsel tsel_s 0 dc 0
+Vg2 g2_s 0 {vdd*b2}
+Vg1 g1_s 0 {vdd*b1}
+Vg0 g0_s 0 {vdd*b0}
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+.control
+foreach c 0 4 7
+  alterparam code=$c
+  if $c eq 7
+    alterparam amp=0.0625
+  else
+    alterparam amp=0.125
+  end
+  reset
+  tran 0.5u 2.5m
+  write thd_{$c}.raw v(outp) v(outn) v(inp) v(inn)
+  destroy all
+end
+.endc
+.end

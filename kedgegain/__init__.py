@@ -1,0 +1,1 @@
+"""kedgegain: measurement and model code of the programmable gain amplifier IP."""
