@@ -18,10 +18,10 @@ foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
   op
-  print v(outp) v(outn) v(xdut.xcore.aa) v(xdut.xcore.n3a) v(xdut.xcore.fba) v(xdut.xcore.xa) v(xdut.xcore.xca) v(xdut.xcore.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn) v(xdut.xcore.vbnc) v(ibias)
+  print v(outp) v(outn) v(xdut.xcore.aa) v(xdut.n3a) v(xdut.xcore.fba) v(xdut.xcore.xa) v(xdut.xcore.xca) v(xdut.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn) v(xdut.xcore.vbnc) v(ibias)
   ac lin 1 2000 2000
   let gdb = db((v(outp)-v(outn))/(v(inp)-v(inn)))
-  let err = gdb[0] + 2 - 2*$c
+  let err = gdb + 2 - 2*$c
   echo "gain_db = $&gdb"
   echo "gain_err_db = $&err"
 end
