@@ -1,5 +1,7 @@
 kedgegain gain: AC at 2 kHz, each of the eight codes
-* Prints gain_err_db (gain minus its nominal -2 + 2*code dB) once per code, in code order.
+* Each code: the operating point (printed: outputs, node A, n3, fb, x, xc, cg and the bias
+* lines, for the headroom reading), then AC at 2 kHz written to gain_<code>.raw;
+* kedgegain.post gain prints gain_db and gain_err_db (gain minus -2 + 2*code dB) per code.
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
@@ -20,10 +22,7 @@ foreach c 0 1 2 3 4 5 6 7
   op
   print v(outp) v(outn) v(xdut.xcore.aa) v(xdut.n3a) v(xdut.xcore.fba) v(xdut.xcore.xa) v(xdut.xcore.xca) v(xdut.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn) v(xdut.xcore.vbnc) v(ibias)
   ac lin 1 2000 2000
-  let gdb = db((v(outp)-v(outn))/(v(inp)-v(inn)))
-  let err = gdb + 2 - 2*$c
-  echo "gain_db = $&gdb"
-  echo "gain_err_db = $&err"
+  write gain_{$c}.raw v(outp) v(outn) v(inp) v(inn)
 end
 .endc
 .end

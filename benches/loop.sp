@@ -36,7 +36,8 @@ foreach lvl 0.165 0.32 0.475
     alter vinp dc=$lvl
     alter vinn dc=$lvl
     foreach lp boost acasc
-      if $lp eq boost
+      strcmp isb $lp boost
+      if $isb = 0
         set va = vla
         set vb = vlb
         set ia = ila
@@ -56,7 +57,8 @@ foreach lvl 0.165 0.32 0.475
         set yb = cgb
       end
       foreach md dm cm
-        if $md eq dm
+        strcmp isdm $md dm
+        if $isdm = 0
           set sgn = -1
           set ph = 180
         else
@@ -79,7 +81,7 @@ foreach lvl 0.165 0.32 0.475
         ac dec 20 10 1g
         let il = i($va)+$sgn*i($vb)
         let ti = -il/(il+2)
-        let t = ($p1.tv*ti-1)/($p1.tv+ti+2)
+        let t = ({$p1}.tv*ti-1)/({$p1}.tv+ti+2)
         write loop_{$lp}_{$md}_{$lvl}_{$c}.raw t
         alter $ia acmag=0
         alter $ib acmag=0

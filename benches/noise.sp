@@ -1,6 +1,7 @@
 kedgegain noise: integrated differential output noise, 10 Hz to 100 kHz, +12 dB
 * .noise over exactly 10 Hz..100 kHz: onoise_total is the integrated figure. The run log also
-* holds each device's share (print all in the integrated plot): the breakdown of the budget.
+* holds each device's share (ptspersum 1, then print all in the integrated plot): the breakdown
+* of the budget, thermal and 1/f parts apart.
 * Default solver: KLU breaks .noise.
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
@@ -17,11 +18,11 @@ Vg2 g2_s 0 {vdd*b2}
 Vg1 g1_s 0 {vdd*b1}
 Vg0 g0_s 0 {vdd*b0}
 .control
-noise v(outp,outn) vinp dec 20 10 100k
+noise v(outp,outn) vinp dec 20 10 100k 1
 setplot noise2
-let vn_uvrms = onoise_total*1e6
-echo "vn_uvrms = $&vn_uvrms"
 echo "per-device integrated output noise, V rms (10 Hz to 100 kHz):"
 print all
+let vn_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
 .endc
 .end

@@ -1,7 +1,8 @@
 kedgegain thd: total harmonic distortion at 2 kHz, transient
 * 0.25 Vpp on INP at -2 dB (code 0) and +6 dB (code 4), 0.125 Vpp at +12 dB (code 7), INN at
 * the common mode 0.32 V. Each run covers 5 periods; kedgegain.post thd takes the last whole
-* periods of v(outp) - v(outn) for a coherent FFT and prints thd_dbc once per code.
+* periods of v(outp) - v(outn) for a coherent FFT and prints thd_dbc once per code. The three
+* records are appended to thd.raw in code order.
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
@@ -18,6 +19,7 @@ Vg1 g1_s 0 {vdd*b1}
 Vg0 g0_s 0 {vdd*b0}
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 .control
+set appendwrite
 foreach c 0 4 7
   alterparam code=$c
   if $c eq 7
@@ -27,7 +29,7 @@ foreach c 0 4 7
   end
   reset
   tran 0.5u 2.5m
-  write thd_{$c}.raw v(outp) v(outn) v(inp) v(inn)
+  write thd.raw v(outp) v(outn) v(inp) v(inn)
   destroy all
 end
 .endc

@@ -1,4 +1,5 @@
-"""Measurements of kedgegain from simulated waveforms: gain, bandwidth, THD, code windows.
+"""Measurements of kedgegain from simulated waveforms: gain, bandwidth, phase margin, THD, code
+windows, settling.
 
 Every function refuses (MeasureError) empty input and NaN or Inf anywhere in its input, so a
 failed simulation never turns into a figure. Transient measurements use whole periods of the
@@ -15,8 +16,9 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 __all__ = [
-    "MeasureError", "gain_db", "f3db", "thd_dbc", "harmonic_dbc", "tone_amplitude",
-    "tone_phasor", "CodeWindow", "code_windows", "step_errors", "gain_errors", "worst",
+    "MeasureError", "gain_db", "gain_phase_deg", "f3db", "phase_margin", "thd_dbc",
+    "harmonic_dbc", "tone_amplitude", "tone_phasor", "settle_time", "CodeWindow",
+    "code_windows", "step_errors", "gain_errors", "worst",
 ]
 
 
@@ -61,13 +63,34 @@ def _same_length(**arrays) -> None:
 
 # --------------------------------------------------------------------------- AC
 
-def _sweep(freq) -> np.ndarray:
+def _sweep(freq, minimum: int = 2) -> np.ndarray:
     f = _array("freq", freq)
-    if f.ndim != 1 or len(f) < 2:
-        raise MeasureError("freq: needs a 1-D sweep of at least 2 points")
+    if f.ndim != 1 or len(f) < minimum:
+        raise MeasureError(f"freq: needs a 1-D sweep of at least {minimum} point"
+                           f"{'s' if minimum > 1 else ''}")
     if np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise MeasureError("freq: must be positive and strictly increasing")
     return f
+
+
+def _ratio_at(freq, vout_complex, vin_complex, f0):
+    """The checked sweep, H = vout / vin on it, and f0 inside it.
+
+    A one-point sweep (ngspice's `ac lin 1 f0 f0`) is accepted when its point is f0 (to a
+    relative 1e-9).
+    """
+    f = _sweep(freq, minimum=1)
+    vout = _array("vout", vout_complex, complex_ok=True)
+    vin = _array("vin", vin_complex, complex_ok=True)
+    vout = vout.reshape(-1)
+    vin = np.broadcast_to(vin, f.shape) if vin.size == 1 else vin.reshape(-1)
+    _same_length(freq=f, vout=vout, vin=vin)
+    f0 = _scalar("f0", f0)
+    if not f[0] * (1.0 - 1e-9) <= f0 <= f[-1] * (1.0 + 1e-9):
+        raise MeasureError(f"f0 = {f0:g} Hz is outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
+    if np.any(vin == 0):
+        raise MeasureError("vin: zero in the sweep, gain undefined")
+    return f, vout / vin, f0
 
 
 def gain_db(freq, vout_complex, vin_complex, f0: float) -> float:
@@ -76,24 +99,29 @@ def gain_db(freq, vout_complex, vin_complex, f0: float) -> float:
         G(f) = 20 * log10( |vout(f) / vin(f)| )
 
     interpolated linearly in log10(f) between the two sweep points around f0.
-    f0 outside [freq[0], freq[-1]] is refused (no extrapolation).
+    f0 outside [freq[0], freq[-1]] is refused (no extrapolation); a one-point sweep is read at
+    its point, which must be f0.
     """
-    f = _sweep(freq)
-    vout = _array("vout", vout_complex, complex_ok=True)
-    vin = _array("vin", vin_complex, complex_ok=True)
-    vout = vout.reshape(-1)
-    vin = np.broadcast_to(vin, f.shape) if vin.size == 1 else vin.reshape(-1)
-    _same_length(freq=f, vout=vout, vin=vin)
-    f0 = _scalar("f0", f0)
-    if not f[0] <= f0 <= f[-1]:
-        raise MeasureError(f"f0 = {f0:g} Hz is outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
-    if np.any(vin == 0):
-        raise MeasureError("vin: zero in the sweep, gain undefined")
-    mag = np.abs(vout / vin)
+    f, h, f0 = _ratio_at(freq, vout_complex, vin_complex, f0)
+    mag = np.abs(h)
     if np.any(mag == 0):
         raise MeasureError("vout: zero in the sweep, gain in dB undefined")
     g = 20.0 * np.log10(mag)
     return float(np.interp(math.log10(f0), np.log10(f), g))
+
+
+def gain_phase_deg(freq, vout_complex, vin_complex, f0: float) -> float:
+    """Phase of vout / vin at f0, in degrees:
+
+        phi(f) = arg( vout(f) / vin(f) ),  unwrapped from the sweep's lowest frequency
+
+    (so phi(freq[0]) is in (-180, 180]) and interpolated linearly in log10(f) as in gain_db.
+    """
+    f, h, f0 = _ratio_at(freq, vout_complex, vin_complex, f0)
+    if np.any(h == 0):
+        raise MeasureError("vout: zero in the sweep, phase undefined")
+    phase = np.degrees(np.unwrap(np.angle(h)))
+    return float(np.interp(math.log10(f0), np.log10(f), phase))
 
 
 def f3db(freq, vout_complex, vin_complex=1.0) -> float:
@@ -127,6 +155,51 @@ def f3db(freq, vout_complex, vin_complex=1.0) -> float:
     y0, y1 = g[i - 1], g[i]
     x = x0 + (target - y0) * (x1 - x0) / (y1 - y0)
     return float(10.0 ** x)
+
+
+LOW_FREQUENCY_PHASE_DEG = 45.0    # |arg T| allowed at the lowest frequency of a loop sweep
+
+
+def phase_margin(freq, t_complex) -> tuple[float, float]:
+    """Phase margin of a feedback loop from its return ratio T(f), and its unity-gain frequency.
+
+    T is the loop gain with the sign that makes it positive and real at low frequency for
+    negative feedback (the return ratio). Going up in frequency:
+
+        f_u = the first frequency where |T| falls through 1, interpolated linearly between
+              (log10 f, 20 log10|T|) points, i.e. in log-log;
+        PM  = 180 + phi(f_u),  phi = arg T in degrees, unwrapped from the lowest frequency and
+              interpolated linearly in log10 f.
+
+    Returns (PM in degrees, f_u in Hz). Refused: |T| <= 1 at the lowest frequency (no loop gain
+    to measure from), |T| never falling to 1 in the sweep, |arg T| > 45 deg at the lowest
+    frequency (positive feedback, or a probe with its sign flipped), a zero of T in the sweep.
+    """
+    f = _sweep(freq)
+    h = _array("T", t_complex, complex_ok=True).reshape(-1)
+    _same_length(freq=f, T=h)
+    mag = np.abs(h)
+    if np.any(mag == 0):
+        raise MeasureError("T: zero in the sweep, loop gain in dB undefined")
+    g = 20.0 * np.log10(mag)
+    phase = np.degrees(np.unwrap(np.angle(h)))
+    if abs(phase[0]) > LOW_FREQUENCY_PHASE_DEG:
+        raise MeasureError(
+            f"arg T = {phase[0]:.1f} deg at the lowest frequency {f[0]:g} Hz, not near 0 "
+            f"(within {LOW_FREQUENCY_PHASE_DEG:g} deg): positive feedback or a flipped probe")
+    if g[0] <= 0:
+        raise MeasureError(f"|T| = {g[0]:.3f} dB at the lowest frequency {f[0]:g} Hz: no loop "
+                           f"gain above 1 to cross from")
+    below = np.flatnonzero(g <= 0)
+    if below.size == 0:
+        raise MeasureError(f"|T| never falls to 1 (0 dB) up to {f[-1]:g} Hz "
+                           f"(lowest: {g.min():.3f} dB)")
+    i = int(below[0])
+    # g[i-1] > 0 >= g[i]; i >= 1 because g[0] > 0.
+    x0, x1 = math.log10(f[i - 1]), math.log10(f[i])
+    x = x0 + (0.0 - g[i - 1]) * (x1 - x0) / (g[i] - g[i - 1])
+    phi = phase[i - 1] + (x - x0) * (phase[i] - phase[i - 1]) / (x1 - x0)
+    return float(180.0 + phi), float(10.0 ** x)
 
 
 # --------------------------------------------------------------------------- transient tone
@@ -244,6 +317,39 @@ def thd_dbc(t, v, f0: float, nharm: int = 9, periods=None) -> float:
     if harm == 0:
         raise MeasureError("harmonic power is exactly zero; THD in dBc is undefined")
     return 10.0 * math.log10(harm / fund)
+
+
+# --------------------------------------------------------------------------- settling
+
+def settle_time(t, v, target: float, tol: float) -> float:
+    """The time at which v last enters the band |v - target| <= tol and then stays in it:
+
+        i = the last time point outside the band;  t_s = the time between t[i] and t[i+1] at
+            which v reaches the band edge it crosses (linear interpolation)
+
+    t[0] when v is never outside. Refused when v is outside the band at the record's end: it
+    has not settled (or settled elsewhere) and no settling time exists.
+    """
+    t = _array("t", t)
+    v = _array("v", v)
+    if t.ndim != 1 or v.ndim != 1:
+        raise MeasureError("t and v must be 1-D")
+    _same_length(t=t, v=v)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("t is not monotonic")
+    target = _scalar("target", target, positive=False)
+    tol = _scalar("tol", tol)
+    err = v - target
+    outside = np.flatnonzero(np.abs(err) > tol)
+    if outside.size == 0:
+        return float(t[0])
+    i = int(outside[-1])
+    if i == len(t) - 1:
+        raise MeasureError(f"v = {v[-1]:.6g} at the end of the record (t = {t[-1]:.6g} s) is "
+                           f"outside {target:.6g} +/- {tol:.6g}: it has not settled there")
+    edge = math.copysign(tol, err[i])
+    x = (edge - err[i]) / (err[i + 1] - err[i])
+    return float(t[i] + x * (t[i + 1] - t[i]))
 
 
 # --------------------------------------------------------------------------- code windows

@@ -1,11 +1,18 @@
-"""Post-processing of kedgegain benches: reads the raw file a bench wrote, prints figures.
+"""Post-processing of kedgegain benches: reads the raw files a bench wrote, prints figures.
 
     python3 -m kedgegain.post thd  RAW --f0 2000 --tstop T [--nodes outp outn]
     python3 -m kedgegain.post func RAW --f0 2000 --tstop T --vin-amp A --vdd V
+    python3 -m kedgegain.post gain [--codes 0 1 2 3 4 5 6 7] [--f0 2000]
+    python3 -m kedgegain.post step [--f0 2000]
+    python3 -m kedgegain.post bw
+    python3 -m kedgegain.post loop --levels 0.165 0.32 0.475 [--codes 0 .. 7] [--t2k]
+    python3 -m kedgegain.post startup --ramp 10e-6 --tstop 300e-6 [--tol 0.01]
 
-Each figure is printed as 'name = number' (plain decimal, no unit), one a line. Any error
-(unreadable or short raw file, missing node, code order, NaN, too few periods) prints a message
-on stderr and exits with status 1, so no figure is printed from a broken run.
+Each figure is printed as 'name = number' (plain decimal, no unit), one a line; lines that start
+with '#' are readable notes, not figures. Any error (unreadable or short raw file, missing node,
+code order, NaN, too few periods, a figure that cannot be measured) prints a message on stderr
+and exits with status 1, so no figure is printed from a broken run. gain, step, bw, loop and
+startup read fixed file names from the current directory, where the bench wrote them.
 
 thd:  for each transient plot in RAW (one a code, e.g. written with appendwrite), in file order:
       thd_dbc of v(p) - v(n) over the whole periods after the first `--skip` of the record.
@@ -19,12 +26,34 @@ func: one transient in which the G pins step through codes 0..7. For each code w
       The measured input amplitude must be within 10 % of --vin-amp (a factor-2 slip between
       peak and peak-to-peak, or a wrong node, stops the run), and the output must be in phase
       with the input (OUTP - OUTN = +G (INP - INN)).
+gain: gain_<c>.raw for each code c, an AC plot with v(outp) v(outn) v(inp) v(inn). For each
+      code, in the order given:
+          gain_db     = 20 log10 | (v(outp) - v(outn)) / (v(inp) - v(inn)) |  at f0
+          gain_err_db = gain_db - (-2 + 2c)
+      The phase of the ratio at f0 must be within 90 deg of 0 (not a flipped output).
+step: step_hi.raw and step_lo.raw, AC plots with hd (differential output) and hi (differential
+      input): step_err_db = G_hi - G_lo - 2, G = 20 log10 |hd / hi| at f0, signed. Each phase
+      must be within 90 deg of 0, as in gain.
+bw:   bw.raw, an AC sweep with hd (differential gain): bw_khz, the -3 dB frequency against the
+      gain at the lowest frequency (measure.f3db), in kHz; gain_lf_db, 20 log10 |hd| there.
+loop: loop_<lp>_<md>_<level>_<c>.raw for lp in boost, acasc; md in dm, cm; each --levels entry
+      exactly as written (the bench's string of the number, e.g. 0.32) and each code. Each holds
+      t, the return ratio T(f). For lp, level, code, md in that order: a note line
+      '# <lp> <md> vip=<level> code <c>: pm ... deg at ... Hz' (with |T| at 2 kHz under --t2k),
+      then pm_deg (boost) or acasc_pm_deg (acasc) = measure.phase_margin.
+startup: startup_op.raw (operating point: v(outp) v(outn), the intended values) and startup.raw
+      (transient to --tstop: v(vdd) v(outp) v(outn)). For each output, the time it last enters
+      its intended value +/- --tol (measure.settle_time); t_on_us = (the later of the two)
+      - --ramp, in us, floored at 0. An output outside its band at the end of the record is an
+      error (the bias settled in a wrong state). A note line gives the final values against
+      the intended ones.
 """
 
 from __future__ import annotations
 
 import argparse
 import math
+import os
 import sys
 
 import numpy as np
@@ -34,6 +63,11 @@ from . import measure, rawfile
 
 VIN_TOLERANCE = 0.10       # relative; input amplitude check in `func`
 MIN_PERIODS = 2            # whole periods left after the settling skip
+MAX_PHASE_DEG = 90.0       # |phase| of an AC gain beyond which the output is taken as flipped
+LOOPS = ("boost", "acasc")
+MODES = ("dm", "cm")
+LOOP_FIGURE = {"boost": "pm_deg", "acasc": "acasc_pm_deg"}
+T2K_HZ = 2000.0            # frequency of the loop gain shown under --t2k
 
 
 def _node(plot: rawfile.Plot, node: str) -> np.ndarray:
@@ -49,6 +83,58 @@ def _signal(plot: rawfile.Plot, nodes: list[str]) -> np.ndarray:
     if len(nodes) == 2:
         return _node(plot, nodes[0]) - _node(plot, nodes[1])
     raise measure.MeasureError(f"give one node or a pair, not {len(nodes)}")
+
+
+def _vector(plot: rawfile.Plot, name: str, path: str) -> np.ndarray:
+    """A vector as stored (complex in an AC plot); a missing one is an error naming the file."""
+    try:
+        return plot[name]
+    except KeyError as exc:
+        raise rawfile.RawFileError(f"{path}: {exc.args[0]}") from None
+
+
+def _one_plot(path: str, scale: str | None) -> rawfile.Plot:
+    """The only plot of a raw file; `scale` ('frequency', 'time') if it must have that scale."""
+    plots = rawfile.read(path)
+    if len(plots) != 1:
+        raise rawfile.RawFileError(f"{path}: expected one plot, found {len(plots)}")
+    plot = plots[0]
+    if scale is not None and plot.scale != scale:
+        raise rawfile.RawFileError(f"{path}: plot '{plot.name}' has the scale '{plot.scale}', "
+                                   f"not '{scale}'")
+    return plot
+
+
+def _ac_gain(path: str, out: list[str], inp: list[str], f0: float) -> float:
+    """Gain in dB at f0 of out[0] - out[1] over inp[0] - inp[1] (or single vectors) in the
+    AC plot of `path`; its phase there must be within MAX_PHASE_DEG of 0."""
+    plot = _one_plot(path, "frequency")
+    freq = np.real(plot["frequency"])
+
+    def diff(names):
+        v = _vector(plot, names[0], path)
+        return v - _vector(plot, names[1], path) if len(names) == 2 else v
+
+    vout, vin = diff(out), diff(inp)
+    try:
+        phase = measure.gain_phase_deg(freq, vout, vin, f0)
+        gain = measure.gain_db(freq, vout, vin, f0)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{path}: {exc}") from None
+    if abs(phase) > MAX_PHASE_DEG:
+        raise measure.MeasureError(
+            f"{path}: the output is not in phase with the input at {f0:g} Hz (phase "
+            f"{phase:.1f} deg): outputs swapped, or an inverting path")
+    return gain
+
+
+def _hz(f: float) -> str:
+    """A frequency to 3 significant digits in Hz, kHz, MHz or GHz."""
+    f = float(f"{f:.3g}")
+    for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if f >= scale:
+            return f"{f / scale:.3g} {unit}"
+    return f"{f:.3g} Hz"
 
 
 def _transients(path: str, tstop: float) -> list[rawfile.Plot]:
@@ -73,6 +159,11 @@ def _emit(out: list[str], name: str, value: float) -> None:
     if not math.isfinite(value):
         raise measure.MeasureError(f"{name} is not finite")
     out.append(f"{name} = {value:.6f}")
+
+
+def _note(out: list[str], text: str) -> None:
+    """Queue one readable line; it starts with '#' so it is never read as a figure."""
+    out.append("# " + " ".join(text.split()))
 
 
 def cmd_thd(args, out: list[str]) -> None:
@@ -115,9 +206,83 @@ def cmd_func(args, out: list[str]) -> None:
     _emit(out, "out_dc_v", float(trapezoid(vcm, t) / (t[-1] - t[0])))
 
 
+def cmd_gain(args, out: list[str]) -> None:
+    for c in args.codes:
+        g = _ac_gain(f"gain_{c}.raw", ["v(outp)", "v(outn)"], ["v(inp)", "v(inn)"], args.f0)
+        _emit(out, "gain_db", g)
+        _emit(out, "gain_err_db", g - (-2.0 + 2.0 * c))
+
+
+def cmd_step(args, out: list[str]) -> None:
+    g_hi = _ac_gain("step_hi.raw", ["hd"], ["hi"], args.f0)
+    g_lo = _ac_gain("step_lo.raw", ["hd"], ["hi"], args.f0)
+    _emit(out, "step_err_db", float(measure.step_errors([g_lo, g_hi])[0]))
+
+
+def cmd_bw(args, out: list[str]) -> None:
+    plot = _one_plot("bw.raw", "frequency")
+    freq = np.real(plot["frequency"])
+    hd = _vector(plot, "hd", "bw.raw")
+    _emit(out, "bw_khz", measure.f3db(freq, hd) / 1e3)
+    _emit(out, "gain_lf_db", measure.gain_db(freq, hd, 1.0, freq[0]))
+
+
+def cmd_loop(args, out: list[str]) -> None:
+    for lp in LOOPS:
+        for level in args.levels:
+            for c in args.codes:
+                for md in MODES:
+                    path = f"loop_{lp}_{md}_{level}_{c}.raw"
+                    plot = _one_plot(path, "frequency")
+                    freq = np.real(plot["frequency"])
+                    t = _vector(plot, "t", path)
+                    try:
+                        pm, fu = measure.phase_margin(freq, t)
+                        t2k = measure.gain_db(freq, t, 1.0, T2K_HZ) if args.t2k else None
+                    except measure.MeasureError as exc:
+                        raise measure.MeasureError(f"{path}: {exc}") from None
+                    text = f"{lp} {md} vip={level} code {c}: pm {pm:.1f} deg at {_hz(fu)}"
+                    if t2k is not None:
+                        text += f", T({_hz(T2K_HZ)}) {t2k:.1f} dB"
+                    _note(out, text)
+                    _emit(out, LOOP_FIGURE[lp], pm)
+
+
+def cmd_startup(args, out: list[str]) -> None:
+    op = _one_plot("startup_op.raw", None)
+    if op.points != 1:
+        raise rawfile.RawFileError(f"startup_op.raw: expected one operating point, found "
+                                   f"{op.points} points")
+    plots = _transients("startup.raw", args.tstop)
+    if len(plots) != 1:
+        raise rawfile.RawFileError(f"startup.raw: expected one transient, found {len(plots)}")
+    plot = plots[0]
+    t = np.real(plot["time"])
+    vdd = np.real(_vector(plot, "v(vdd)", "startup.raw"))
+    final, intended, entries = {}, {}, {}
+    for node in ("outp", "outn"):
+        v = np.real(_vector(plot, f"v({node})", "startup.raw"))
+        v_op = _vector(op, f"v({node})", "startup_op.raw")
+        intended[node] = float(measure._array(f"intended v({node})", v_op)[0])
+        final[node] = float(v[-1])
+        if not abs(final[node] - intended[node]) <= args.tol:
+            raise measure.MeasureError(
+                f"v({node}) ends at {final[node]:.6f} V, outside {intended[node]:.6f} "
+                f"+/- {args.tol:g} V: the bias settled in a wrong state, or not yet")
+        entries[node] = measure.settle_time(t, v, intended[node], args.tol)
+    _note(out, f"final outp {final['outp']:.6f} V / outn {final['outn']:.6f} V vs intended "
+               f"{intended['outp']:.6f} V / {intended['outn']:.6f} V "
+               f"(vdd {float(vdd[-1]):.4f} V at {t[-1] * 1e6:g} us)")
+    t_on = max(entries.values()) - args.ramp
+    _emit(out, "t_on_us", max(t_on, 0.0) * 1e6)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m kedgegain.post", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--dir", default=None,
+                    help="folder holding the bench's raw files (signoff passes $SIGNOFF_DIR); "
+                         "relative file names are read there (default: the current folder)")
     sub = ap.add_subparsers(dest="cmd", required=True)
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("raw", help="raw file written by the bench")
@@ -137,12 +302,49 @@ def main(argv=None) -> int:
     p.add_argument("--in-nodes", nargs="+", default=["inp", "inn"])
     p.add_argument("--out-nodes", nargs=2, default=["outp", "outn"])
     p.set_defaults(run=cmd_func)
+    p = sub.add_parser("gain", help="gain and gain error of each code from gain_<c>.raw")
+    p.add_argument("--codes", nargs="+", type=int, default=list(range(8)))
+    p.add_argument("--f0", type=float, default=2000.0, help="frequency, Hz (default 2000)")
+    p.set_defaults(run=cmd_gain)
+    p = sub.add_parser("step", help="gain-step error from step_hi.raw and step_lo.raw")
+    p.add_argument("--f0", type=float, default=2000.0, help="frequency, Hz (default 2000)")
+    p.set_defaults(run=cmd_step)
+    p = sub.add_parser("bw", help="-3 dB bandwidth and low-frequency gain from bw.raw")
+    p.set_defaults(run=cmd_bw)
+    p = sub.add_parser("loop", help="phase margin of each loop_<lp>_<md>_<level>_<c>.raw")
+    p.add_argument("--levels", nargs="+", required=True,
+                   help="input levels exactly as the bench wrote them in the file names")
+    p.add_argument("--codes", nargs="+", type=int, default=list(range(8)))
+    p.add_argument("--t2k", action="store_true",
+                   help=f"show |T| at {T2K_HZ:g} Hz in each note line")
+    p.set_defaults(run=cmd_loop)
+    p = sub.add_parser("startup", help="start-up time from startup_op.raw and startup.raw")
+    p.add_argument("--ramp", type=float, required=True, help="supply ramp time, s")
+    p.add_argument("--tstop", type=float, required=True, help="transient stop time, s")
+    p.add_argument("--tol", type=float, default=0.01,
+                   help="band around each intended output, V (default 0.01)")
+    p.set_defaults(run=cmd_startup)
     args = ap.parse_args(argv)
     try:
-        for name in ("f0", "tstop") + (("vin_amp", "vdd") if args.cmd == "func" else ()):
-            measure._scalar(name, getattr(args, name))
-        if not 0.0 <= args.skip < 1.0:
+        for name in ("f0", "tstop", "vin_amp", "vdd", "tol"):
+            if hasattr(args, name):
+                measure._scalar(name, getattr(args, name))
+        if hasattr(args, "skip") and not 0.0 <= args.skip < 1.0:
             raise measure.MeasureError(f"--skip must be in [0, 1), got {args.skip}")
+        if hasattr(args, "ramp"):
+            ramp = measure._scalar("ramp", args.ramp, positive=False)
+            if not 0.0 <= ramp < args.tstop:
+                raise measure.MeasureError(f"--ramp must be in [0, tstop), got {ramp:g}")
+        if hasattr(args, "codes"):
+            if any(not 0 <= c <= 7 for c in args.codes) or len(set(args.codes)) != len(args.codes):
+                raise measure.MeasureError(f"--codes must be distinct codes 0..7, got {args.codes}")
+        if hasattr(args, "levels"):
+            for level in args.levels:
+                measure._scalar("level", level, positive=False)
+            if len(set(args.levels)) != len(args.levels):
+                raise measure.MeasureError(f"--levels repeats a level: {args.levels}")
+        if args.dir is not None:
+            os.chdir(args.dir)
         out: list[str] = []
         args.run(args, out)
     except (rawfile.RawFileError, measure.MeasureError, KeyError, OSError) as exc:

@@ -5,6 +5,8 @@ import math
 import numpy as np
 import pytest
 
+from scipy.optimize import brentq
+
 from cases import rawgen
 from kedgegain import measure as m
 from kedgegain.rawfile import read
@@ -140,6 +142,106 @@ def test_f3db_with_input_reference():
 def test_f3db_never_falls_fails():
     with pytest.raises(m.MeasureError, match="never falls 3 dB"):
         m.f3db(FREQ, low_pass(1.0, 50e6, FREQ))
+
+
+def test_gain_one_point_sweep_reads_its_point():
+    """ngspice's `ac lin 1 2000 2000` gives one point: a gain of exactly 4 is 12.041 dB."""
+    f = np.array([2000.0])
+    assert m.gain_db(f, np.array([4.0 + 0j]), 1.0, 2000.0) == pytest.approx(12.0412, abs=1e-4)
+    assert m.gain_db(f, np.array([0.5j]), np.array([0.25j]), 2000.0) == pytest.approx(6.0206,
+                                                                                   abs=1e-4)
+    with pytest.raises(m.MeasureError, match="outside the sweep"):
+        m.gain_db(f, np.array([4.0 + 0j]), 1.0, 2100.0)
+
+
+def test_gain_phase_known():
+    h = low_pass(2.0, 150e3, FREQ)
+    assert m.gain_phase_deg(FREQ, h, 1.0, 150e3) == pytest.approx(-45.0, abs=0.1)
+    assert m.gain_phase_deg(FREQ, -h, 1.0, 1e3) == pytest.approx(180.0 - 0.38, abs=0.1)
+    assert m.gain_phase_deg(np.array([2e3]), np.array([1j]), 1.0, 2e3) == pytest.approx(90.0)
+
+
+# --------------------------------------------------------------------------- phase margin
+
+LOOP_F = np.logspace(1, 9, 161)      # 10 Hz to 1 GHz, 20 points a decade, as the loop bench
+
+
+def two_pole_pm(a0, p1, p2):
+    """|T(f_u)| = 1 for T = a0 / ((1 + jf/p1)(1 + jf/p2)): with x = f_u^2,
+        x^2 / (p1 p2)^2 + x (1/p1^2 + 1/p2^2) + 1 - a0^2 = 0,
+        PM = 180 - atan(f_u/p1) - atan(f_u/p2)  (degrees)."""
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2
+    fu = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(fu / p1) + math.atan(fu / p2)), fu
+
+
+@pytest.mark.parametrize("a0,p1,p2", [(1e3, 1e3, 1e6), (1e3, 1e3, 0.5e6), (300.0, 1e4, 8e6)])
+def test_phase_margin_two_poles_known_answer(a0, p1, p2):
+    pm, fu = two_pole_pm(a0, p1, p2)
+    got_pm, got_fu = m.phase_margin(LOOP_F, rawgen.return_ratio(LOOP_F, a0, [p1, p2]))
+    assert got_pm == pytest.approx(pm, abs=0.5)
+    assert got_fu == pytest.approx(fu, rel=0.01)
+
+
+def test_phase_margin_unwraps_past_minus_180():
+    """Four poles: the phase at f_u is below -180 deg, so the margin is negative (unstable);
+    a wrapped phase would read it as a margin above 180 deg."""
+    poles = [1e3, 2e5, 3e5, 4e5]
+    t = rawgen.return_ratio(LOOP_F, 1e4, poles)
+    fu = brentq(lambda f: abs(rawgen.return_ratio(f, 1e4, poles)) - 1, 1e3, 1e9)
+    pm = 180 - sum(math.degrees(math.atan(fu / p)) for p in poles)
+    assert pm < -30
+    got_pm, got_fu = m.phase_margin(LOOP_F, t)
+    assert got_pm == pytest.approx(pm, abs=0.5)
+    assert got_fu == pytest.approx(fu, rel=0.01)
+
+
+def test_phase_margin_first_crossing():
+    """A loop that falls through 1, then peaks above 1 again: the first crossing counts."""
+    t = rawgen.return_ratio(LOOP_F, 1e3, [1e3, 1e6]) * (1 + 1j * LOOP_F / 1e7) ** 2
+    pm, fu = two_pole_pm(1e3, 1e3, 1e6)
+    got_pm, got_fu = m.phase_margin(LOOP_F, t)
+    assert got_fu == pytest.approx(fu, rel=0.02)
+    assert got_pm == pytest.approx(pm + 2 * math.degrees(math.atan(fu / 1e7)), abs=0.5)
+
+
+@pytest.mark.parametrize("make,match", [
+    (lambda t: -t, "positive feedback or a flipped probe"),
+    (lambda t: 1j * t, "not near 0"),
+    (lambda t: t * 1e-3 * 0.9, "no loop gain above 1"),
+    (lambda t: t[:60], "never falls to 1"),
+])
+def test_phase_margin_refusals(make, match):
+    t = make(rawgen.return_ratio(LOOP_F, 1e3, [1e3, 1e6]))
+    with pytest.raises(m.MeasureError, match=match):
+        m.phase_margin(LOOP_F[:len(t)], t)
+
+
+# --------------------------------------------------------------------------- settling
+
+def test_settle_time_exponential():
+    """v = 1 - e^{-t/tau} enters 1 +/- 0.01 at tau ln(100)."""
+    tau = 10e-6
+    t = rawgen.ngspice_like_time(100e-6, 2000)
+    v = 1.0 - np.exp(-t / tau)
+    assert m.settle_time(t, v, 1.0, 0.01) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert m.settle_time(t, v, 1.0, 0.02) == pytest.approx(tau * math.log(50), rel=1e-3)
+
+
+def test_settle_time_last_entry():
+    """Inside from 20 us, out again from 50 to 60 us (a dip through the lower edge): the last
+    entry, at 60 us, counts."""
+    t = np.linspace(0, 100e-6, 1001)
+    v = np.where(t < 20e-6, 0.5, 0.9)
+    v = np.where((t > 50e-6) & (t < 60e-6), 0.85, v)
+    assert m.settle_time(t, v, 0.9, 0.01) == pytest.approx(60e-6, abs=0.1e-6)
+    assert m.settle_time(t, np.full_like(t, 0.905), 0.9, 0.01) == 0.0
+
+
+def test_settle_time_ends_outside_fails():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(m.MeasureError, match="has not settled"):
+        m.settle_time(t, np.where(t < 90e-6, 0.9, 0.92), 0.9, 0.01)
 
 
 # --------------------------------------------------------------------------- code windows
@@ -294,11 +396,12 @@ def _tv():
 def _calls(bad_t=None, bad_v=None, empty=False):
     t, v = _tv()
     h = low_pass(0.5, 150e3, FREQ)
+    tl = rawgen.return_ratio(FREQ, 1e3, [1e3, 1e6])
     f = FREQ.copy()
     g = NOMINAL.copy()
     pins = rawgen.ramp_bits(t, list(range(8)), t[-1] / 8, VDD, edge=1e-6)
     if empty:
-        t = v = f = h = g = np.array([])
+        t = v = f = h = g = tl = np.array([])
         pins = {k: np.array([]) for k in pins}
     if bad_t is not None:
         t = t.copy()
@@ -306,16 +409,20 @@ def _calls(bad_t=None, bad_v=None, empty=False):
         f = f.copy()
         f[len(f) // 2] = bad_t
     if bad_v is not None:
-        v, h, g = v.copy(), h.copy(), g.copy()
+        v, h, g, tl = v.copy(), h.copy(), g.copy(), tl.copy()
         v[len(v) // 2] = bad_v
         h[len(h) // 2] = bad_v
+        tl[len(tl) // 2] = bad_v
         g[len(g) // 2] = bad_v
         pins = dict(pins)
         pins["v(g1)"] = pins["v(g1)"].copy()
         pins["v(g1)"][len(t) // 2] = bad_v
     return {
         "gain_db": lambda: m.gain_db(f, h, 1.0, 1e3),
+        "gain_phase_deg": lambda: m.gain_phase_deg(f, h, 1.0, 1e3),
         "f3db": lambda: m.f3db(f, h),
+        "phase_margin": lambda: m.phase_margin(f, tl),
+        "settle_time": lambda: m.settle_time(t, v, 0.0, 0.2),
         "thd_dbc": lambda: m.thd_dbc(t, v, F0),
         "harmonic_dbc": lambda: m.harmonic_dbc(t, v, F0, 3),
         "tone_amplitude": lambda: m.tone_amplitude(t, v, F0),
@@ -336,8 +443,9 @@ def test_non_finite_values_fail(name, bad):
         _calls(bad_v=bad)[name]()
 
 
-@pytest.mark.parametrize("name", ["gain_db", "f3db", "thd_dbc", "harmonic_dbc",
-                                  "tone_amplitude", "code_windows"])
+@pytest.mark.parametrize("name", ["gain_db", "gain_phase_deg", "f3db", "phase_margin",
+                                  "thd_dbc", "harmonic_dbc", "tone_amplitude", "code_windows",
+                                  "settle_time"])
 def test_non_finite_scale_fails(name):
     with pytest.raises(m.MeasureError, match="NaN or Inf"):
         _calls(bad_t=np.nan)[name]()

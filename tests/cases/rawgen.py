@@ -155,3 +155,33 @@ def pga_run(tstop_window: float = 4e-3, f0: float = 2000.0, vin_amp: float = 0.0
             "v(outp)": outp, "v(outn)": outn, **pins}
     names = ["time", "v(g2)", "v(g1)", "v(g0)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
     return RawPlot(PLOT_TRAN, [(n, "time" if n == "time" else "voltage") for n in names], data)
+
+
+# --------------------------------------------------------------------------- AC and OP plots
+
+PLOT_OP = "Operating Point"
+
+
+def ac_plot(freq, vectors: dict[str, np.ndarray]) -> RawPlot:
+    """An AC plot: the frequency scale, then complex vectors in the order given."""
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    data = {"frequency": freq.astype(complex)}
+    data.update({k: np.broadcast_to(np.asarray(v, dtype=complex), freq.shape)
+                 for k, v in vectors.items()})
+    variables = [("frequency", "frequency")] + [(k, "voltage") for k in vectors]
+    return RawPlot(PLOT_AC, variables, data, complex=True)
+
+
+def op_plot(values: dict[str, float]) -> RawPlot:
+    """An operating-point plot: one point, real values, no scale of its own."""
+    data = {k: np.array([float(v)]) for k, v in values.items()}
+    return RawPlot(PLOT_OP, [(k, "voltage") for k in values], data)
+
+
+def return_ratio(freq, a0: float, poles: list[float]) -> np.ndarray:
+    """T(f) = a0 / prod_k (1 + j f / p_k): a loop gain, positive and real at low frequency."""
+    f = np.asarray(freq, dtype=float)
+    t = np.full(f.shape, complex(a0))
+    for p in poles:
+        t = t / (1 + 1j * f / p)
+    return t
