@@ -20,7 +20,7 @@ foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
   op
-  print v(outp) v(outn) v(xdut.xcore.aa) v(xdut.n3a) v(xdut.xcore.fba) v(xdut.xcore.xa) v(xdut.xcore.xca) v(xdut.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn) v(xdut.xcore.vbnc) v(ibias)
+  print v(outp) v(outn) v(xdut.xcore.aa) v(xdut.n3a) v(xdut.xcore.fba) v(xdut.xcore.xa) v(xdut.xcore.xca) v(xdut.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn2) v(xdut.xcore.vbpl) v(ibias)
   ac lin 1 2000 2000
   write gain_{$c}.raw v(outp) v(outn) v(inp) v(inn)
 end

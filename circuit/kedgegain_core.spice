@@ -5,10 +5,10 @@
 .subckt kedgegain_core VDD VSS INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN n3a g3a n3b g3b cgoa cga cgob cgb
 Xinsel INP INN TIN TSEL vip vin VDD VSS kg_insel
 Xdec G2 G1 G0 s0 s1 s2 s3 s4 s5 s6 s7 VDD VSS kg_dec
-Xls VDD vip vin Aa Ab n3a n3b IBIAS vbpc VSS kg_lshift
-Xboost VDD n3a n3b fba fbb xa xb xca xcb OUTP OUTN cgoa cgob cga cgb IBIAS vbpc vbn vbnc VSS kg_boost
+Xls VDD vip vin Aa Ab n3a n3b vbpl vbpc VSS kg_lshift
+Xboost VDD n3a n3b fba fbb xa xb xca xcb OUTP OUTN cgoa cgob cga cgb IBIAS vbpc vbn2 VSS kg_boost
 Xmir g3a g3b xa xb xca xcb VSS kg_mirror
 Xsw Aa ta1 ta2 ta3 ta4 ta5 ta6 ta7 Ab tb1 tb2 tb3 tb4 tb5 tb6 tb7 fba fbb s0 s1 s2 s3 s4 s5 s6 s7 VSS kg_switch
 Xdeg Aa Ab ta1 ta2 ta3 ta4 ta5 ta6 ta7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 VDD OUTP OUTN VSS kg_degen
-Xbias VDD VSS IBIAS vbpc vbn vbnc OUTP OUTN kg_bias
+Xbias VDD VSS IBIAS vbpc vbn2 vbpl OUTP OUTN kg_bias
 .ends kedgegain_core
