@@ -5,10 +5,11 @@ kedgegain loop: boost-loop and active-cascode-loop gain by double injection
 * gives Ti = -i/(i + 2) with i through the probe sources; T = (Tv Ti - 1)/(Tv + Ti + 2). Both sides
 * are driven together, in phase (common mode) and in antiphase (differential), at every code,
 * with both inputs at 0.165, 0.32 and 0.475 V. Each T goes to loop_<loop>_<mode>_<level>_<code>.raw;
-* the post script (kedgegain.post loop) prints each phase margin.
+* the post script (kedgegain.post loop) prints each phase margin. The common-mode replica loop
+* (vrepo/vrep, one loop) is probed the same way once per input level: loop_rep_<level>.raw.
 .include ../circuit/kedgegain_core.spice
 .include fixture.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN n3a g3a n3b g3b cgoa cga cgob cgb kedgegain_core
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN n3a g3a n3b g3b cgoa cga cgob cgb vrepo vrep kedgegain_core
 Vdd VDD 0 {vdd}
 Ibias IBIAS 0 1u
 Vinp inp_s 0 dc 0.32
@@ -28,6 +29,9 @@ Vca cgoa cga dc 0 ac 0
 Ica 0 cga dc 0 ac 0
 Vcb cgob cgb dc 0 ac 0
 Icb 0 cgb dc 0 ac 0
+* common-mode replica probe (amplifier output -> I_cm gate line), a single loop
+Vrp vrepo vrep dc 0 ac 0
+Irp 0 vrep dc 0 ac 0
 .control
 foreach lvl 0.165 0.32 0.475
   foreach c 0 1 2 3 4 5 6 7
@@ -91,6 +95,23 @@ foreach lvl 0.165 0.32 0.475
     end
     destroy all
   end
+  alterparam code=0
+  reset
+  alter vinp dc=$lvl
+  alter vinn dc=$lvl
+  alter vrp acmag=1
+  ac dec 20 10 1g
+  set p1 = $curplot
+  let tv = -v(vrepo)/v(vrep)
+  alter vrp acmag=0
+  alter irp acmag=1
+  ac dec 20 10 1g
+  let il = i(vrp)
+  let ti = -il/(il+1)
+  let t = ({$p1}.tv*ti-1)/({$p1}.tv+ti+2)
+  write loop_rep_{$lvl}.raw t
+  alter irp acmag=0
+  destroy all
 end
 .endc
 .end

@@ -246,6 +246,17 @@ def cmd_loop(args, out: list[str]) -> None:
                         text += f", T({_hz(T2K_HZ)}) {t2k:.1f} dB"
                     _note(out, text)
                     _emit(out, LOOP_FIGURE[lp], pm)
+    for level in args.rep_levels:
+        path = f"loop_rep_{level}.raw"
+        plot = _one_plot(path, "frequency")
+        freq = np.real(plot["frequency"])
+        t = _vector(plot, "t", path)
+        try:
+            pm, fu = measure.phase_margin(freq, t)
+        except measure.MeasureError as exc:
+            raise measure.MeasureError(f"{path}: {exc}") from None
+        _note(out, f"rep vip={level}: pm {pm:.1f} deg at {_hz(fu)}")
+        _emit(out, "rep_pm_deg", pm)
 
 
 def cmd_startup(args, out: list[str]) -> None:
@@ -315,6 +326,9 @@ def main(argv=None) -> int:
     p.add_argument("--levels", nargs="+", required=True,
                    help="input levels exactly as the bench wrote them in the file names")
     p.add_argument("--codes", nargs="+", type=int, default=list(range(8)))
+    p.add_argument("--rep-levels", nargs="*", default=[],
+                   help="levels of the single common-mode replica loop, loop_rep_<level>.raw "
+                        "(figure rep_pm_deg)")
     p.add_argument("--t2k", action="store_true",
                    help=f"show |T| at {T2K_HZ:g} Hz in each note line")
     p.set_defaults(run=cmd_loop)

@@ -348,3 +348,25 @@ def test_startup_nan_fails(tmp_path):
         return v
     write_startup(tmp_path, outp, settle(OUTN, 5e-6))
     failed(startup(tmp_path), "NaN")
+
+
+def test_loop_replica_levels(tmp_path):
+    """The single replica loop: one rep_pm_deg per --rep-levels entry, after the pair loops."""
+    write_loops(tmp_path, levels=["0.32"], codes=[0])
+    for level, p2 in (("0.165", 1e6), ("0.475", 4e6)):
+        t = rawgen.return_ratio(LOOP_F, 1e3, [1e3, p2])
+        rawgen.write_raw(tmp_path / f"loop_rep_{level}.raw", [rawgen.ac_plot(LOOP_F, {"t": t})])
+    res = post(tmp_path, "loop", "--levels", "0.32", "--codes", "0",
+               "--rep-levels", "0.165", "0.475")
+    assert res.returncode == 0, res.stderr
+    figs, notes = split(res.stdout)
+    assert [n for n, _ in figs] == ["pm_deg"] * 2 + ["acasc_pm_deg"] * 2 + ["rep_pm_deg"] * 2
+    want = [two_pole_pm(1e3, 1e3, p2)[0] for p2 in (1e6, 4e6)]
+    np.testing.assert_allclose([v for _, v in figs[-2:]], want, atol=0.5)
+    assert notes[-1].startswith("# rep vip=0.475: pm ")
+
+
+def test_loop_replica_missing_fails(tmp_path):
+    write_loops(tmp_path, levels=["0.32"], codes=[0])
+    failed(post(tmp_path, "loop", "--levels", "0.32", "--codes", "0", "--rep-levels", "0.32"),
+           "loop_rep_0.32.raw: cannot read")
