@@ -3,12 +3,13 @@
 #   make check    the tests (pytest), the main job, then the open items (signoff/pending)
 #   make gmid     gm/ID tables and the headroom device facts into build/gmid/ (not in CI)
 #   make degen    regenerates circuit/kg_degen.spice from circuit/gen_kg_degen.py
+#   make readme   copies the last run's results table (build/signoff/kedgegain/spec/table.md) into README.md
 # signoff's last line decides: only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff check test gmid degen generated clean
+.PHONY: all signoff check test gmid degen generated readme clean
 
 all: signoff
 
@@ -41,6 +42,9 @@ gmid:
 
 degen:
 	$(PYTHON) circuit/gen_kg_degen.py
+
+readme:
+	$(PYTHON) -m kedgegain.results
 
 clean:
 	rm -rf build
