@@ -155,6 +155,8 @@ def table_guesses(corner):
 def facts(corner, vec):
     def get(name):
         name = name.lower()
+        if name not in vec and f"i({name})" in vec:
+            name = f"i({name})"      # ngspice names a saved device current i(@m...[ibd])
         if name not in vec:
             raise gmid.SimulationError(f"{corner}: {name} missing from the raw file")
         return float(vec[name][0])

@@ -5,14 +5,17 @@
     python3 -m kedgegain.post gain [--codes 0 1 2 3 4 5 6 7] [--f0 2000]
     python3 -m kedgegain.post step [--f0 2000]
     python3 -m kedgegain.post bw
-    python3 -m kedgegain.post loop --levels 0.165 0.32 0.475 [--codes 0 .. 7] [--t2k]
+    python3 -m kedgegain.post loop --levels 0.165 0.32 0.475 [--codes 0 .. 7] [--rep-levels L ..]
+                                   [--t2k]
     python3 -m kedgegain.post startup --ramp 10e-6 --tstop 300e-6 [--tol 0.01]
 
 Each figure is printed as 'name = number' (plain decimal, no unit), one a line; lines that start
 with '#' are readable notes, not figures. Any error (unreadable or short raw file, missing node,
 code order, NaN, too few periods, a figure that cannot be measured) prints a message on stderr
 and exits with status 1, so no figure is printed from a broken run. gain, step, bw, loop and
-startup read fixed file names from the current directory, where the bench wrote them.
+startup read fixed file names from the current directory, where the bench wrote them, or from
+the folder given before the subcommand with --dir (signoff passes $SIGNOFF_DIR); thd and func
+read RAW there too when it is a relative name.
 
 thd:  for each transient plot in RAW (one a code, e.g. written with appendwrite), in file order:
       thd_dbc of v(p) - v(n) over the whole periods after the first `--skip` of the record.
@@ -40,7 +43,9 @@ loop: loop_<lp>_<md>_<level>_<c>.raw for lp in boost, acasc; md in dm, cm; each 
       exactly as written (the bench's string of the number, e.g. 0.32) and each code. Each holds
       t, the return ratio T(f). For lp, level, code, md in that order: a note line
       '# <lp> <md> vip=<level> code <c>: pm ... deg at ... Hz' (with |T| at 2 kHz under --t2k),
-      then pm_deg (boost) or acasc_pm_deg (acasc) = measure.phase_margin.
+      then pm_deg (boost) or acasc_pm_deg (acasc) = measure.phase_margin. Then, for each
+      --rep-levels entry, loop_rep_<level>.raw (the single common-mode replica loop): a note
+      line and rep_pm_deg.
 startup: startup_op.raw (operating point: v(outp) v(outn), the intended values) and startup.raw
       (transient to --tstop: v(vdd) v(outp) v(outn)). For each output, the time it last enters
       its intended value +/- --tol (measure.settle_time); t_on_us = (the later of the two)
@@ -227,34 +232,31 @@ def cmd_bw(args, out: list[str]) -> None:
     _emit(out, "gain_lf_db", measure.gain_db(freq, hd, 1.0, freq[0]))
 
 
+def _margin(path: str, t2k: bool):
+    """Phase margin, unity-gain frequency and (if asked) |T| at T2K_HZ in dB of one loop file."""
+    plot = _one_plot(path, "frequency")
+    freq = np.real(plot["frequency"])
+    t = _vector(plot, "t", path)
+    try:
+        pm, fu = measure.phase_margin(freq, t)
+        return pm, fu, (measure.gain_db(freq, t, 1.0, T2K_HZ) if t2k else None)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{path}: {exc}") from None
+
+
 def cmd_loop(args, out: list[str]) -> None:
     for lp in LOOPS:
         for level in args.levels:
             for c in args.codes:
                 for md in MODES:
-                    path = f"loop_{lp}_{md}_{level}_{c}.raw"
-                    plot = _one_plot(path, "frequency")
-                    freq = np.real(plot["frequency"])
-                    t = _vector(plot, "t", path)
-                    try:
-                        pm, fu = measure.phase_margin(freq, t)
-                        t2k = measure.gain_db(freq, t, 1.0, T2K_HZ) if args.t2k else None
-                    except measure.MeasureError as exc:
-                        raise measure.MeasureError(f"{path}: {exc}") from None
+                    pm, fu, t2k = _margin(f"loop_{lp}_{md}_{level}_{c}.raw", args.t2k)
                     text = f"{lp} {md} vip={level} code {c}: pm {pm:.1f} deg at {_hz(fu)}"
                     if t2k is not None:
                         text += f", T({_hz(T2K_HZ)}) {t2k:.1f} dB"
                     _note(out, text)
                     _emit(out, LOOP_FIGURE[lp], pm)
     for level in args.rep_levels:
-        path = f"loop_rep_{level}.raw"
-        plot = _one_plot(path, "frequency")
-        freq = np.real(plot["frequency"])
-        t = _vector(plot, "t", path)
-        try:
-            pm, fu = measure.phase_margin(freq, t)
-        except measure.MeasureError as exc:
-            raise measure.MeasureError(f"{path}: {exc}") from None
+        pm, fu, _ = _margin(f"loop_rep_{level}.raw", False)
         _note(out, f"rep vip={level}: pm {pm:.1f} deg at {_hz(fu)}")
         _emit(out, "rep_pm_deg", pm)
 

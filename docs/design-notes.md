@@ -137,3 +137,7 @@ cascode amplifier MA), above the plan's 0.25 V; it costs Mcas its margin at fs_h
 14. **Native switch length.** nfet_03v3_nvt has model bins only for 0.5 ≤ L < 0.908 µm; the
     planned "long" switch is therefore 1/0.9, and the off-leakage stays under 0.1 nA
     (device facts above) without a longer device.
+15. **`make gmid` stopped in the headroom script**: ngspice writes a saved device current as
+    `i(@m...[ibd])`, not `@m...[ibd]`, so the off-leakage correction was "missing from the raw
+    file" and the script failed, as it should. It now reads the current by that name (run of
+    2026-12-23: 55 tables in 59 s, headroom facts in 9 s).
