@@ -8,8 +8,8 @@ missed at a corner stays pending.
 
 | finding | shown by | figure at tt now | status |
 |---|---|---|---|
-| R1 noise: the whole string and I1/I2 are in series with the input | noise bench (`benches/noise.sp`), per-device breakdown at +12 dB in its run log (the string's units and the loads appear in it) | 255 µVrms (fs_hot 285, ff_hot 235); string thermal 78 µV, I2 sinks the largest share | pending (noise row); the resistors-only .noise run was not made |
-| R2 flicker of Mg/Mc against the compensation | noise breakdown (1/f parts); loop bench at −2 and +12 dB | Mc flicker 18 µV a side, Mg less (2026-12-23 noise sim at tt before the replica); loop gain at 2 kHz at +12 dB 38–40 dB | pending: the ≥ 50 dB target at +12 dB is not met (gain rows still met at tt); Mg and Mc are 240 and 120 µm², under the ≥ 300 µm² of the finding, since their flicker is small in the breakdown and the larger gates held the loops too slow (design notes, item 3) |
+| R1 noise: the whole string and I1/I2 are in series with the input | noise bench (`benches/noise.sp`), per-device breakdown at +12 dB in its run log (the string's units and the loads appear in it) | 255 µVrms (fs_hot 285, ff_hot 235); of it, per side: I2 sinks 96 µV thermal and 82 µV flicker, the string 78 µV thermal (both sides), Mc 63 µV | pending (noise row); the resistors-only .noise run was not made |
+| R2 flicker of Mg/Mc against the compensation | noise breakdown (1/f parts); loop bench at −2 and +12 dB | Mc flicker 19 µV a side, Mg less (noise bench at tt, same run); loop gain at 2 kHz at +12 dB 36.5–38.5 dB (loop bench notes) | pending: the ≥ 50 dB target at +12 dB is not met (gain rows still met at tt); Mg and Mc are 240 and 120 µm², under the ≥ 300 µm² of the finding, since their flicker is small in the breakdown and the larger gates held the loops too slow (design notes, item 3) |
 | R3 selector switches at low supply and cold | native nfet_03v3_nvt 1/0.9 (`circuit/kg_switch.spice`); headroom bench at ss_cold and sf_cold, code 0, vip 0.475 V; thd row there; off-leakage in the device facts | switch drive VDD − tap 0.47 V (ss_cold) and 0.42 V (sf_cold) against V_T 0.29 and 0.19 V; THD −60 and −56 dBc there; off current ≤ 27 pA at ff 70 °C | met at the locked corners (schematic); the crossings are not run |
 | R4 the node-A window | headroom table in `docs/design-notes.md`; func and thd rows at sf_cold and fs_hot | A − n3 at 0.165 V: 0.26 V at tt, 0.08 V at fs_hot; func met at sf_cold (−0.05 dB), missed at fs_hot (−0.98 dB) | pending: the window is short at fs_hot/ff_hot (M1) and at ss_cold/sf_cold (I1 room) |
 | R5 M1's bulk | M1 in its own n-well tied to A (`circuit/kg_lshift.spice`); gain row | gain error −0.11 to −0.07 dB | met at tt |
