@@ -8,7 +8,8 @@
 * widths. True inputs feed the NAND3 gates directly and complements come from one inverter
 * each, so a code change may show a one-gate-delay (tens of ps) glitch or overlap on the
 * outputs; the selector loop tolerates ns of that (break-before-make is not needed).
-* Works from 1.62 V (ss, -10 C) to 1.98 V (ff, 70 C).
+* Decodes at every locked corner, 1.62 V (ss, -10 C) to 1.98 V (ff, 70 C): the func bench steps
+* all eight codes on the G pins at each of them.
 * Junction areas from W: ad = as = W*0.29 um^2, pd = ps = 2*(W + 0.29) um.
 .subckt kg_dec G2 G1 G0 s0 s1 s2 s3 s4 s5 s6 s7 VDD VSS
 

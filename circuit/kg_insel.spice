@@ -13,9 +13,8 @@
 * current flows through the gates, so they add no flicker noise and no offset.
 * On-resistance target <= 5 kohm over 0.165..0.475 V at 1.62 V, ss, -10 C (its thermal noise
 * adds to the input: 6 nV/rtHz at 2.4 kohm, against ~65 nV/rtHz of the 252 kohm string).
-* Simulated: 1.14 to 2.40 kohm there, 2.77 kohm worst (ss, 70 C, 1.62 V); the three gates
-* agree within 0.02 ohm. Off-gate leakage into vip: <= 10 pA with the off input at 0..0.5 V,
-* 23 nA with it at VDD (ff, 70 C, 1.98 V), i.e. < 50 uV across the on path.
+* The gates' on-resistance and off-leakage are not yet measured by a bench of this cell; the
+* gain, func and thd benches pass the signal through it at every corner.
 * vip carries the junctions of two gates and vin of one: ~2 fF against 0.3 pF of load.
 * Junction areas from W: ad = as = W*0.29 um^2, pd = ps = 2*(W + 0.29) um.
 .subckt kg_insel INP INN TIN TSEL vip vin VDD VSS
@@ -25,7 +24,7 @@ XMPT tselb TSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=
 XMNT tselb TSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width: ~4 fF load, a mode change needs no speed
 
 * signal gate INP -> vip, on when TSEL = 0
-XMNP vip tselb INP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance <= 2.4 kohm at 0.165..0.475 V, ss, -10 C, 1.62 V (limit 5 kohm); small enough for ~2 fF junctions and pA leakage
+XMNP vip tselb INP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized for on-resistance <= 5 kohm at 0.165..0.475 V with the gate at 1.62 V; small, so its junctions are ~2 fF
 XMPP vip TSEL INP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same W as the NMOS so the gate charges at a TSEL edge roughly cancel; conducts little at 0.165..0.475 V
 
 * tester gate TIN -> vip, on when TSEL = 1
