@@ -12,5 +12,5 @@ Xmir g3a g3b xa xb xca xcb VSS kg_mirror
 Xsw Aa ta1 ta2 ta3 ta4 ta5 ta6 ta7 Ab tb1 tb2 tb3 tb4 tb5 tb6 tb7 fba fbb s0 s1 s2 s3 s4 s5 s6 s7 VSS kg_switch
 Xdeg Aa Ab ta1 ta2 ta3 ta4 ta5 ta6 ta7 tb1 tb2 tb3 tb4 tb5 tb6 tb7 VDD OUTP OUTN VSS kg_degen
 Xbias VDD VSS IBIAS vbn vbpc vbn2 vbpl vrep OUTP OUTN kg_bias
-Xcmrep VDD VSS IBIAS vbn vbn2 vrepo vrep kg_cmrep
+Xcmrep VDD VSS vbn vbn2 vrepo vrep kg_cmrep
 .ends kedgegain_core

@@ -22,7 +22,7 @@ XPrc2 IBIAS vbpc pr VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=
 XPn pn IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPnc vbn vbpc pn VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbpc: one NMOS 2/8 (0.5 uA from vbn) out of a PMOS diode of 1/6 um (1/8 the unit's W/L):
+* vbpc: one NMOS 2/8 (0.5 uA from vbn) out of a PMOS diode of 1/6 um (1/12 the unit's W/L):
 *   the low-voltage cascode gate of the PMOS sources (VDD - vbpc = V_SG(unit) + ~0.14 V at tt,
 *   so the 4/2 units under the I_f cascodes keep V_SD ~ 0.16 V; L = 4 left them 17 mV of margin).
 XNpc vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

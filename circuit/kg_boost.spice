@@ -17,7 +17,7 @@ XN2a2 n3a vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=
 * Cc + Rz: MIM 45 x 45 um (about 4 pF) beside the Mg/Mc gates (about 2.5 pF) sets the boost
 *   loops' unity gain: the common-mode loop (whole Mg current into A) crosses at ~2.8 MHz, the
 *   differential loop at +12 dB at ~0.3 MHz (bandwidth). Rz = 9 string units (16.7 kOhm) puts a
-*   zero at ~2.4 MHz under the common-mode crossover: +20 deg of phase there (loop bench).
+*   zero at ~2.4 MHz under the common-mode crossover: +19 deg of margin at +12 dB (loop bench).
 XRza1 n3a nza1 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
 XRza2 nza1 nza2 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
 XRza3 nza2 nza3 VSS sky130_fd_pr__res_high_po_1p41 l=6.835

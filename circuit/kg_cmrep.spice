@@ -1,17 +1,17 @@
 * kg_cmrep: output common-mode replica of kedgegain.
 * OUT = VDD - R_L (I_Mc + I_cm). With currents fixed by IBIAS, OUT would follow VDD and the sheet
-* resistance (0.72 V at fs_hot, 1.29 V at ff_hot). Here I_cm is made so that OUT sits at VDD/2:
+* resistance (0.72 V at fs_hot, 1.29 V at ff_hot in the func bench before this cell). Here I_cm is made so that OUT sits at VDD/2:
 * a replica load R_rep = 2 R_L (216 string units) from VDD to node rep carries I_Mc/2 (two NMOS
 * units on vbn, the copy of Mc's current) and the replica sink Mrep; an amplifier drives Mrep's
 * gate vrepo until rep = vmid = VDD/2. The I_cm sinks of kg_bias (twice Mrep, same units, same
-* cascode, same V_DS near VDD/2) share that gate, so R_L (I_Mc + I_cm) = VDD/2 on each output.
+* cascode, drains near VDD/2) share that gate, so R_L (I_Mc + I_cm) = VDD/2 on each output.
 * The loop is local (no output node in it); its break pair vrepo/vrep is brought out by the core.
-* Ports: VDD VSS | vbp (PMOS unit gate) | vbn (NMOS 2/4 unit gate) | vbn2 (long-unit gate, also
-*   the cascode gate) | vrepo (amplifier output) | vrep (Mrep gate, the I_cm gate line)
-.subckt kg_cmrep VDD VSS vbp vbn vbn2 vrepo vrep
+* Ports: VDD VSS | vbn (NMOS 2/8 unit gate) | vbn2 (long-unit gate, also the cascode gate) |
+*   vrepo (amplifier output) | vrep (Mrep gate, the I_cm gate line)
+.subckt kg_cmrep VDD VSS vbn vbn2 vrepo vrep
 * vmid = VDD/2: two identical pfet_01v8_lvt diodes 0.42/20 in series, each in its own n-well tied
-*   to its source (no body effect), so each takes half of VDD; they run in weak inversion at a few
-*   nA, and the amplifier's gate draws nothing. V_T mismatch moves vmid by half the difference.
+*   to its source (no body effect), so each takes half of VDD; they carry about 0.09 uA at tt (gm/ID ~ 5,
+*   strong inversion), and the amplifier's gate draws nothing. V_T mismatch moves vmid by half the difference.
 XPm1 vmid vmid VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPm2 VSS VSS vmid vmid sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * R_rep: 216 units of the string's unit (2 R_L), so the replica tracks R_L over process and temperature.
@@ -232,7 +232,8 @@ XRR214 nr213 nr214 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
 XRR215 nr214 nr215 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
 XRR216 nr215 rep VSS sky130_fd_pr__res_high_po_1p41 l=6.835
 * I_Mc/2: two NMOS units 2/8 on vbn (0.5 uA each), the replica of Mc's 2 uA at half scale, under
-*   nfet_01v8_lvt 4/1 cascodes on vbn2 so their V_DS (~0.45 V) sits near the vbn diode's.
+*   nfet_01v8_lvt 4/1 cascodes on vbn2, so their V_DS (~0.42 V) is nearer the vbn diode's (~0.66 V) than
+*   rep (0.9 V) would be; uncascoded they ran 5 % high and lifted OUT by 20 mV.
 XNmc1 qm vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNmc2 qm vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNmcc1 rep vbn2 qm VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

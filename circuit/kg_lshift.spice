@@ -7,8 +7,8 @@
 * M1: pfet_01v8_lvt 20/4, bulk at A in its own n-well (no body effect: A follows vip 1:1, R5).
 *   At 1 uA: gm/ID ~ 14 (gm ~ 14 uS), V_DSsat ~ 0.1 V. 1/gm1 and the gate area on A set the pole
 *   at A that the common-mode boost loop meets (8/8 at 0.5 uA put it at ~1.4 MHz and left 27 deg);
-*   L = 4 keeps g_m1*r_o1 high enough for gain error <= 0.05 dB from this term; 80 um2 against
-*   flicker and V_T mismatch.
+*   L = 4 for g_m1*r_o1 (with it the gain error at tt is -0.07 to -0.11 dB, gain bench); 80 um2
+*   against flicker and V_T mismatch.
 XM1a n3a vipa Aa Aa sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM1b n3b vipb Ab Ab sky130_fd_pr__pfet_01v8_lvt W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * I1: two long PMOS units 1/16 at 0.5 uA each (gm/ID ~ 4, V_SDsat ~ 0.42 V): I1's noise current

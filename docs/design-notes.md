@@ -81,8 +81,8 @@ cascode amplifier MA), above the plan's 0.25 V; it costs Mcas its margin at fs_h
    inversion. Fix: 0.5/6 and 1/4, later 1/6 when the probe showed the 4/2 PMOS units under the
    I_f cascodes with 17 mV of V_SD margin (now 64 mV at tt).
 2. **Output noise 521 µVrms at +12 dB** (noise bench, tt, first cut; limit 250). Cause, from the
-   per-device breakdown: the I2 sink (2/4 at 0.5 µA, gm 7.9 µS) supplied 55 % of the power, with
-   flicker and thermal parts: an AC current into n3 must be carried by M1, so it appears at A as
+   per-device breakdown: the I2 sink (2/4 at 0.5 µA, gm 7.9 µS) supplied 79 % of the power (flicker
+   and thermal parts together): an AC current into n3 must be carried by M1, so it appears at A as
    i/g_m1 and goes out through the gain (transimpedance from n3 to the output 1.26 MΩ, against
    the 0.1 MΩ a current into the string would see). The I_cm sinks came next. Fix: I2, I_cm and
    I1 as long low-g_m devices in strong inversion (nfet 0.7/20, gm/ID ≈ 5; pfet 1/16) from their
@@ -108,12 +108,15 @@ cascode amplifier MA), above the plan's 0.25 V; it costs Mcas its margin at fs_h
    five corners). Cause: OUT = VDD − R_L (I_Mc + I_cm) with currents fixed by IBIAS follows VDD
    and the sheet resistance. Fix: kg_cmrep, a replica load of 216 string units carrying half the
    copy current and a replica sink, with an amplifier holding the replica at VDD/2 (a pair of
-   matched PMOS diodes in their own wells); the I_cm sinks share its gate. First result 15–37 mV
+   matched PMOS diodes in their own wells); the I_cm sinks share its gate. First result 21–37 mV
    above VDD/2. Causes: the PMOS units copied the uncascoded reference diode 4 % low, and the
    replica's I_Mc units sat at another V_DS than their diode. Fix: cascoded reference and vbn
    branch, cascoded replica units, vbn-line NMOS at L = 8: within 13 mV of VDD/2 at every corner
    (output_common_mode row, 0.813–0.990 V). The reference cascode closes a loop in the bias
    (vbpc → vbn → vbpc); the start-up bench shows it starting at every corner (≤ 1.5 µs).
+   Cost: supply current 21.4 → 25.8 µA at tt (idd bench), the replica branch (about 2.2 µA),
+   its amplifier (0.5 µA), the VDD/2 divider (0.09 µA) and I_cm now at VDD/2 (2.4 µA a side, was
+   2.0); under the 30 µA limit, over the plan's 24 µA target.
 8. **M1 out of saturation at the fast-PMOS hot corners** (headroom and gain benches, fs_hot and
    ff_hot; gain error −0.53 and −0.39 dB, THD −27 and −45 dBc). Cause: the window of the table
    above. Not fixed yet: it belongs with the corners; the candidates are an M1 with a larger
