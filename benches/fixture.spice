@@ -1,6 +1,7 @@
 * fixture.spice: the board around kedgegain that every bench shares (the bench places the IP
 * itself, XDUT, as kedgegain or, for the loop bench, as kedgegain_core with its breaks).
-* The bench places the supply Vdd ({vdd}) and Ibias, which pulls 1.0 uA out of IBIAS.
+* The bench places the supply Vdd ({vdd}) and Ibias, which pulls 1.0 uA out of IBIAS (the
+* static ones from static.spice).
 * Each output carries the ADC's 2 pF;
 * every driven pin sees a real source impedance: the TIA's 1 kOhm on INP and INN, the tester's
 * 50 Ohm on TIN, TSEL and the gain pins. The bench itself places the ideal sources on the far

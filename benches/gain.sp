@@ -5,16 +5,10 @@ kedgegain gain: AC at 2 kHz, each of the eight codes
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
+.include static.spice
 XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
-Vdd VDD 0 {vdd}
-Ibias IBIAS 0 1u
 Vinp inp_s 0 dc 0.32 ac 1
 Vinn inn_s 0 dc 0.32
-Vtin tin_s 0 dc 0.32
-Vtsel tsel_s 0 dc 0
-Vg2 g2_s 0 {vdd*b2}
-Vg1 g1_s 0 {vdd*b1}
-Vg0 g0_s 0 {vdd*b0}
 .control
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c

@@ -8,17 +8,11 @@ kedgegain headroom: the operating-point windows of the headroom table, on the wh
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
+.include static.spice
 XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
-Vdd VDD 0 {vdd}
-Ibias IBIAS 0 1u
 .param code=7
 Vinp inp_s 0 dc 0.165
 Vinn inn_s 0 dc 0.165
-Vtin tin_s 0 dc 0.32
-Vtsel tsel_s 0 dc 0
-Vg2 g2_s 0 {vdd*b2}
-Vg1 g1_s 0 {vdd*b1}
-Vg0 g0_s 0 {vdd*b0}
 .control
 op
 let a_n3_lo_v = v(xdut.xcore.aa) - v(xdut.n3a)

@@ -5,17 +5,11 @@ kedgegain idd: supply current from a transient
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
+.include static.spice
 XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
-Vdd VDD 0 {vdd}
-Ibias IBIAS 0 1u
 .param code=7
 Vinp inp_s 0 dc 0.32
 Vinn inn_s 0 dc 0.32
-Vtin tin_s 0 dc 0.32
-Vtsel tsel_s 0 dc 0
-Vg2 g2_s 0 {vdd*b2}
-Vg1 g1_s 0 {vdd*b1}
-Vg0 g0_s 0 {vdd*b0}
 .control
 tran 1u 300u
 meas tran idd_avg avg i(vdd) from=200u to=300u

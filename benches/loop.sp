@@ -9,16 +9,10 @@ kedgegain loop: boost-loop and active-cascode-loop gain by double injection
 * (vrepo/vrep, one loop) is probed the same way once per input level: loop_rep_<level>.raw.
 .include ../circuit/kedgegain_core.spice
 .include fixture.spice
+.include static.spice
 XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN n3a g3a n3b g3b cgoa cga cgob cgb vrepo vrep kedgegain_core
-Vdd VDD 0 {vdd}
-Ibias IBIAS 0 1u
 Vinp inp_s 0 dc 0.32
 Vinn inn_s 0 dc 0.32
-Vtin tin_s 0 dc 0.32
-Vtsel tsel_s 0 dc 0
-Vg2 g2_s 0 {vdd*b2}
-Vg1 g1_s 0 {vdd*b1}
-Vg0 g0_s 0 {vdd*b0}
 * boost-loop probes (M1 drain with I2 and Cc -> gates of Mg and Mc)
 Vla n3a g3a dc 0 ac 0
 Ila 0 g3a dc 0 ac 0

@@ -6,17 +6,11 @@ kedgegain thd: total harmonic distortion at 2 kHz, transient
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
+.include static.spice
 XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
-Vdd VDD 0 {vdd}
-Ibias IBIAS 0 1u
 .param amp=0.125
 Vinp inp_s 0 dc 0.32 sin(0.32 {amp} 2k)
 Vinn inn_s 0 dc 0.32
-Vtin tin_s 0 dc 0.32
-Vtsel tsel_s 0 dc 0
-Vg2 g2_s 0 {vdd*b2}
-Vg1 g1_s 0 {vdd*b1}
-Vg0 g0_s 0 {vdd*b0}
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 .control
 set appendwrite
