@@ -7,14 +7,16 @@ kedgegain gain: AC at 2 kHz, each of the eight codes
 .include fixture.spice
 .include static.spice
 XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
-Vinp inp_s 0 dc 0.32 ac 1
-Vinn inn_s 0 dc 0.32
+* both inputs at the common mode {vcm}: 0.32 V, and 0.29 / 0.35 V for the rows that set it
+.param vcm=0.32
+Vinp inp_s 0 dc {vcm} ac 1
+Vinn inn_s 0 dc {vcm}
 .control
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
   op
-  print v(outp) v(outn) v(xdut.xcore.aa) v(xdut.n3a) v(xdut.xcore.fba) v(xdut.xcore.xa) v(xdut.xcore.xca) v(xdut.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn2) v(xdut.xcore.vbpl) v(ibias)
+  print v(outp) v(outn) v(xdut.xcore.xkg.aa) v(xdut.n3a) v(xdut.xcore.xkg.fba) v(xdut.xcore.xkg.xa) v(xdut.xcore.xkg.xca) v(xdut.cga) v(xdut.xcore.vbpc) v(xdut.xcore.vbn2) v(xdut.xcore.vg1) v(xdut.xcore.vcf) v(xdut.xcore.xkg.da) v(ibias)
   ac lin 1 2000 2000
   write gain_{$c}.raw v(outp) v(outn) v(inp) v(inn)
 end

@@ -68,7 +68,7 @@ foreach lvl 0.165 0.32 0.475
         alter $vb acphase=$ph
         alter $ia acmag=0
         alter $ib acmag=0
-        ac dec 20 10 1g
+        ac dec 20 0.1 1g
         set p1 = $curplot
         let tv = -(v($xa)+$sgn*v($xb))/(v($ya)+$sgn*v($yb))
         alter $va acmag=0
@@ -76,7 +76,7 @@ foreach lvl 0.165 0.32 0.475
         alter $ia acmag=1
         alter $ib acmag=1
         alter $ib acphase=$ph
-        ac dec 20 10 1g
+        ac dec 20 0.1 1g
         let il = i($va)+$sgn*i($vb)
         let ti = -il/(il+2)
         let t = ({$p1}.tv*ti-1)/({$p1}.tv+ti+2)
@@ -94,12 +94,12 @@ foreach lvl 0.165 0.32 0.475
   alter vinp dc=$lvl
   alter vinn dc=$lvl
   alter vrp acmag=1
-  ac dec 20 10 1g
+  ac dec 20 0.1 1g
   set p1 = $curplot
   let tv = -v(vrepo)/v(vrep)
   alter vrp acmag=0
   alter irp acmag=1
-  ac dec 20 10 1g
+  ac dec 20 0.1 1g
   let il = i(vrp)
   let ti = -il/(il+1)
   let t = ({$p1}.tv*ti-1)/({$p1}.tv+ti+2)

@@ -40,14 +40,6 @@ P_B = [0, 14, 25, 34, 41, 47, 51, 55]
 K_COPY = 0.5
 QUANT_MAX_DB = 0.05
 
-# Estimated wire loads (fF), from the expected route lengths at ~0.1 fF/um of metal:
-# a tap to its selector switch ~40 um, A to the level shifter and its source ~80 um,
-# an output to the copy cascode and the block edge ~100 um.
-CW_TAP = 4
-CW_A = 8
-CW_OUT = 10
-
-
 def conv_units():
     return [N_STRING - a - b for a, b in zip(P_A, P_B)]
 
@@ -116,26 +108,23 @@ def netlist():
             out.append(unit(f"XRL{side}{i:03d}", lnames[i - 1], lnames[i], note))
         out.append("")
 
-    for p in ["Aa", "Ab"]:
-        out.append(f"Cw_{p} {p} VSS {CW_A}f $ estimated wire load")
-    for c in range(1, 8):
-        out.append(f"Cw_ta{c} ta{c} VSS {CW_TAP}f $ estimated wire load")
-        out.append(f"Cw_tb{c} tb{c} VSS {CW_TAP}f $ estimated wire load")
-    for p in ["OUTP", "OUTN"]:
-        out.append(f"Cw_{p} {p} VSS {CW_OUT}f $ estimated wire load")
     out.append(".ends kg_degen")
     return "\n".join(out) + "\n"
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-o", "--output", default=str(Path(__file__).with_name("kg_degen.spice")))
+def write_netlist(text, doc, default):
+    """The generators' command line: write text to -o (default: default; '-' for stdout)."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    ap.add_argument("-o", "--output", default=str(default))
     args = ap.parse_args()
-    text = netlist()
     if args.output == "-":
         sys.stdout.write(text)
     else:
         Path(args.output).write_text(text)
+
+
+def main():
+    write_netlist(netlist(), __doc__, Path(__file__).with_name("kg_degen.spice"))
 
 
 if __name__ == "__main__":

@@ -1,69 +1,122 @@
 * kg_bias: bias distribution of kedgegain from the bench reference current.
 * IBIAS: the bench pulls 1.0 uA out of this pin through a PMOS diode at VDD; that node is vbp,
-* the gate of every 4/2 PMOS source (I_f, amplifier loads, bias branches). The other biases:
-* vbp -> NMOS diode vbn -> PMOS diodes vbpc and vbpl; vbp -> NMOS diode vbn2. The reference diode
-* and the vbn branch are cascoded on vbpc so that every PMOS unit copies 0.5 uA at the V_SD it
-* sees under its own cascode (uncascoded, they ran 4 % apart and moved the output common mode by
-* 20 mV); that closes one loop, vbpc -> vbn -> vbpc, so start-up applies (startup bench).
-* It also holds the two I_cm output sinks that set the output common mode; their gate line vrep
-* comes from the replica kg_cmrep, which holds OUT at VDD/2.
-* Ports: VDD VSS | IBIAS (= vbp) | vbn vbpc vbn2 vbpl (to kg_lshift, kg_boost, kg_cmrep) |
-*   vrep (I_cm gate line from kg_cmrep) | OUTP OUTN (I_cm)
-.subckt kg_bias VDD VSS IBIAS vbn vbpc vbn2 vbpl vrep OUTP OUTN
-* Reference: two PMOS units 4/2 (the unit of the PMOS sources: 0.5 uA, moderate inversion,
-*   V_DSsat ~ 0.1 V) under two cascodes on vbpc, diode-connected from the top (low-voltage
-*   cascode mirror input) at 1.0 uA.
-XPr1 pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPr2 pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the gate of every 8/4 PMOS unit (I_f, amplifier loads, bias branches: 0.5 uA each). The other
+* biases: vbp -> NMOS diode vbn -> PMOS diode vbpc (the units' cascode gate) and the I1 and I3
+* gate diodes; vbp -> the folded input's replica (vcf, vcf2); vbp -> NMOS diode vbn2. The
+* reference diode and the vbn branch are cascoded on vbpc so that every PMOS unit copies 0.5 uA
+* at the V_SD it sees under its own cascode (uncascoded, they ran 4 % apart and moved the output
+* common mode by 20 mV); that closes one loop, vbpc -> vbn -> vbpc, so start-up applies (startup
+* bench). It also holds the two I_cm output sinks that set the output common mode; their gate
+* line vrep comes from the replica kg_cmrep, which holds OUT at VDD/2.
+* Every PMOS unit on vbp is 8/4, the reference's size: an 8/4 source under a 4/2 reference ran
+* 30 % low (the I_f current, and with it Mg and Mc, design notes).
+* Ports: VDD VSS | IBIAS (= vbp) | vbn vbpc vbn2 vg1 vcf vcf2 vb3 (to kg_lshift, kg_boost,
+*   kg_cmrep) | vrep (I_cm gate line from kg_cmrep) | OUTP OUTN (I_cm)
+.subckt kg_bias VDD VSS IBIAS vbn vbpc vbn2 vg1 vcf vcf2 vb3 vrep OUTP OUTN
+* Reference: two PMOS units 8/4 (0.5 uA each, moderate inversion, V_DSsat ~ 0.1 V) under two
+*   cascodes 4/2 on vbpc, diode-connected from the top (low-voltage cascode mirror input).
+XPr1 pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPr2 pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPrc1 IBIAS vbpc pr VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPrc2 IBIAS vbpc pr VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vbn: one cascoded PMOS unit (0.5 uA) into an NMOS diode 2/8 (L = 8 for a small channel-length
 *   error where its copies sit at other V_DS): the branches below and the I_Mc replica.
-XPn pn IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPn pn IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPnc vbn vbpc pn VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbpc: one NMOS 2/8 (0.5 uA from vbn) out of a PMOS diode of 1/6 um (1/12 the unit's W/L):
-*   the low-voltage cascode gate of the PMOS sources (VDD - vbpc = V_SG(unit) + ~0.14 V at tt,
-*   so the 4/2 units under the I_f cascodes keep V_SD ~ 0.16 V; L = 4 left them 17 mV of margin).
+* Start-up: the loop vbpc -> vbn -> vbpc has a state with no current (vbpc near VDD holds every
+*   cascode off, so vbn stays at 0 and nothing pulls vbpc down); a transient at ss_cold stayed in
+*   it (IBIAS pin at -19 V). Xst pulls vbpc down while st is high; st is held up by two long
+*   pfet_01v8 0.5/20 (gates at VSS, ~0.1 uA) and pulled to VSS by an NMOS 2/8 on vbn, a copy of
+*   the vbn diode, as soon as the bias runs (it can sink ~0.5 uA against the pull-up's ~0.1 uA),
+*   which turns Xst off.
+XPst1 pst VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPst2 st VSS pst VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNst st vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNsu vbpc st VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbpc: one NMOS 2/8 (0.5 uA from vbn) out of a PMOS diode of 1/8 um: the low-voltage cascode
+*   gate of the PMOS units (the 8/4 units under the I_f cascodes keep 89-101 mV above V_DSsat at
+*   every corner, headroom bench on the extracted core; 48-57 mV with a 1/6 diode).
 XNpc vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPbc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vbpl: one NMOS 2/8 (0.5 uA from vbn) out of a long PMOS diode 1/16, the gate of the I1 units
-*   (same size): low g_m sources for A, whose noise current reaches the output.
-XNpl vbpl vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPdl vbpl vbpl VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vbn2: one PMOS unit (0.5 uA) into a long NMOS diode 0.7/20 (gm/ID ~ 5), the gate of the I2
-*   and I_cm units (same size): low-g_m sinks on n3 and on the outputs.
-XPn2 vbn2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPbc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vg1: the gate of the I1 sources (kg_lshift: R1 = 180 kOhm under a pfet_01v8 8/4). A replica at
+*   half current: R1r = 360 kOhm under a pfet_01v8 4/4 diode, fed ~0.47 uA by an NMOS 2/8 on vbn,
+*   so the I1 devices sit at the replica's density and drop: I1 ~ 0.94 uA.
+XR1r VDD p1r VSS sky130_fd_pr__res_high_po_0p35 l=360
+XP1r vg1 vg1 p1r VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNg1 vg1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vcf, vcf2: the gates of the folded input's stacked common-gate devices Mf (8/2) and Mf2 (4/2) at
+*   0.2 uA (kg_boost). One cascoded PMOS unit (0.5 uA) into a replica diode Mfr 16/2 (1.25 times
+*   Mf's current density: d sits ~7 mV above d_r) whose source is d_r, and two (1 uA) into a
+*   replica diode Mf2r 16/2 (Mf2's density within the same factor) whose source is m_r; R_r (155 kOhm) carries both, 1.5 uA, so d_r ~ 0.24 V, and R_x (125 kOhm) puts m_r
+*   0.13 V above, where Mf's drain sits with 58-97 mV above V_DSsat (headroom bench). R_d
+*   (202 kOhm, the same sheet) then carries ~1.15 uA, M1's current and I3's, whatever the sheet.
+XPc1 pc IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPcc1 vcfr vbpc pc VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNfr vcfr vcfr dr VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPc2 pc2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPc3 pc2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPcc2 vcf2 vbpc pc2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPcc3 vcf2 vbpc pc2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNf2r vcf2 vcf2 mr VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRx mr dr VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRr dr VSS VSS sky130_fd_pr__res_high_po_0p35 l=155
+* The vcf line is fed from the replica through ~1-2 MOhm (three nfet_01v8 0.5/20 in series, gates
+*   at VDD, in triode; no DC current flows: only gates hang on vcf). With the couplings Cxn, Cxd
+*   from each n3 and d to vcf in kg_boost, the line follows the common mode of the two sides
+*   above a few hundred kHz: a lag on the common-mode boost loop alone (loop bench). 0.42/20 is
+*   refused by the kit's ss model (Pclm not positive, a fatal BSIM4 parameter check): 0.5/20.
+XNv1 vcfr VDD nv1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNv2 nv1 VDD nv2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XNv3 nv2 VDD vcf VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* vb3: the gate of the I3 sources (kg_boost: two pfet_01v8 1/20 in series at 0.2 uA): two
+*   pfet_01v8 2.5/20 in series as a diode at VDD, fed 0.5 uA by an NMOS 2/8 on vbn (V_SG ~ 1.4 V
+*   at ss -10 C, which leaves the sink ~0.2 V).
+XP3r1 vb3 vb3 p3r1 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XP3r2 p3r1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XNb3 vb3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbn2: one PMOS unit (0.5 uA) into a long NMOS diode 0.7/20: the tail of kg_cmrep's amplifier
+*   and the gate of the cascodes under its I_Mc replica units.
+XPn2 vbn2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNd2 vbn2 vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* I_cm sinks: four long units 0.7/20 per output on vrep (twice kg_cmrep's Mrep, so I_cm brings
-*   OUT to VDD/2: about 2.5 uA at tt), each under an nfet_01v8_lvt 4/1 cascode whose gate is vbn2
-*   (V_GS ~ 0.5 V leaves the long device V_DS ~ 0.42 V > V_DSsat ~ 0.33); the cascode keeps
-*   r_out >> R_L (an uncascoded sink cost 0.07 dB of gain). Long devices: their noise current
-*   lands on R_L.
-XNcmp1 qcmp vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmp2 qcmp vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmp3 qcmp vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmp4 qcmp vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmcp1 OUTP vbn2 qcmp VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcmcp2 OUTP vbn2 qcmp VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcmcp3 OUTP vbn2 qcmp VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcmcp4 OUTP vbn2 qcmp VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcmn1 qcmn vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmn2 qcmn vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmn3 qcmn vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmn4 qcmn vrep VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XNcmcn1 OUTN vbn2 qcmn VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcmcn2 OUTN vbn2 qcmn VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcmcn3 OUTN vbn2 qcmn VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcmcn4 OUTN vbn2 qcmn VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* I_cm sinks: four resistor-degenerated units per output on vrep (twice kg_cmrep's Mrep, so I_cm
+*   brings OUT to VDD/2: about 2.5 uA at tt). Unit: nfet_01v8 4/8 over R_cm = 320 kOhm
+*   (res_high_po_0p35, 0.2 V at 0.63 uA): I_cm's noise current lands on R_L directly; a
+*   resistor-degenerated source is near 4kT/R_cm with the MOS's share divided by
+*   (1 + g_m R_cm)^2 (the long cascoded units it replaces gave 49 uV at fs_hot, these 22);
+*   r_out ~ r_o (1 + g_m R_cm) is far above R_L, so no cascode is needed, and OUT keeps ~0.3 V
+*   of floor.
+XNcmp1 OUTP vrep scmp1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmp1 scmp1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XNcmp2 OUTP vrep scmp2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmp2 scmp2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XNcmp3 OUTP vrep scmp3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmp3 scmp3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XNcmp4 OUTP vrep scmp4 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmp4 scmp4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XNcmn1 OUTN vrep scmn1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmn1 scmn1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XNcmn2 OUTN vrep scmn2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmn2 scmn2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XNcmn3 OUTN vrep scmn3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmn3 scmn3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+XNcmn4 OUTN vrep scmn4 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcmn4 scmn4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
 * estimated wire loads: bias lines run across the core
 Cw_IBIAS IBIAS VSS 40f
 Cw_vbn vbn VSS 5f
 Cw_pr pr VSS 2f
 Cw_pn pn VSS 2f
 Cw_vbpc vbpc VSS 30f
-Cw_vbpl vbpl VSS 20f
+Cw_vg1 vg1 VSS 20f
+Cw_vcf vcf VSS 20f
+Cw_vcfr vcfr VSS 5f
+Cw_vcf2 vcf2 VSS 20f
+Cw_vb3 vb3 VSS 20f
+Cw_pc pc VSS 2f
+Cw_pc2 pc2 VSS 2f
+Cw_dr dr VSS 2f
+Cw_mr mr VSS 2f
 Cw_vbn2 vbn2 VSS 30f
-Cw_qcmp qcmp VSS 3f
-Cw_qcmn qcmn VSS 3f
+Cw_st st VSS 2f
 .ends kg_bias

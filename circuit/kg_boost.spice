@@ -1,104 +1,114 @@
 * kg_boost: the gm-boost stages of kedgegain, per side a and b.
-* Per side: the I2 sink (1 uA) and the compensation Cc + Rz at n3; the I_f feed (4 uA, cascoded
-* PMOS) into fb, which carries Mg's DC current so the string carries almost none; Mcas (fb -> x)
-* and Mc_cas (OUT -> xc) sharing one gate cg, driven by the active-cascode amplifier MA/MAL that
-* holds x (Mg's drain) and so makes xc (Mc's drain) equal to it for an exact copy.
-* Ports: VDD | n3a n3b (M1 drain node: I2 sink and Cc) | fba fbb (switch common node) |
-*   xa xb (Mg drains) | xca xcb (Mc drains) | OUTP OUTN | cgoa cgob (amplifier outputs) |
-*   cga cgb (cascode gates; cgo/cg is the active-cascode loop break) | vbp vbpc vbn2 | VSS
-.subckt kg_boost VDD n3a n3b fba fbb xa xb xca xcb OUTP OUTN cgoa cgob cga cgb vbp vbpc vbn2 VSS
+* Per side: the folded input (M1's drain d held by the stacked common-gate pair Mf/Mf2; the sink
+* R_d from d carries M1's current plus I3's, so M1 sees a fixed drain voltage whatever Mg's V_GS
+* does: the node-A window no longer depends on Mg), the high-impedance node n3 (I3 from VDD, Mf2's
+* drain, Cc + Rz) that drives Mg and Mc; the I_f feed (4 uA, cascoded PMOS) into fb, which
+* carries Mg's DC current so the string carries almost none; Mcas (fb -> x) and Mc_cas (OUT -> xc)
+* sharing one gate cg, driven by the active-cascode amplifier MA/MAL that holds x (Mg's drain)
+* and so makes xc (Mc's drain) equal to it for an exact copy.
+* Ports: VDD | n3a n3b (high-impedance node: loop break) | da db (M1 drains) | fba fbb (switch
+*   common node) | xa xb (Mg drains) | xca xcb (Mc drains) | OUTP OUTN | cgoa cgob (amplifier
+*   outputs) | cga cgb (cascode gates; cgo/cg is the active-cascode loop break) | vbp vbpc vcf
+*   vcf2 vb3 (bias lines from kg_bias) | VSS | mfa mfb pfa pfb p3a1 p3b1 (inner nets named in
+*   the parent for the benches' probes)
+.subckt kg_boost VDD n3a n3b da db fba fbb xa xb xca xcb OUTP OUTN cgoa cgob cga cgb vbp vbpc vcf vcf2 vb3 VSS mfa mfb pfa pfb p3a1 p3b1
 * ---- side a
-* I2: two long NMOS units 0.7/20 at 0.5 uA each (gm/ID ~ 5, V_DSsat ~ 0.33 V), no cascode.
-*   I2's noise current has to pass through M1 and lands on the output amplified (noise
-*   breakdown): a low g_m is what counts here, so strong inversion, with n3 = V_GS(Mg) ~ 0.43 V
-*   leaving ~0.1 V of margin at tt. L = 20 um gives r_out ~ 100 MOhm, far above 1/(2 pi 2 kHz Cc).
-XN2a n3a vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XN2a2 n3a vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* Cc + Rz: MIM 45 x 45 um (about 4 pF) beside the Mg/Mc gates (about 2.5 pF) sets the boost
-*   loops' unity gain: the common-mode loop (whole Mg current into A) crosses at ~2.8 MHz, the
-*   differential loop at +12 dB at ~0.3 MHz (bandwidth). Rz = 9 string units (16.7 kOhm) puts a
-*   zero at ~2.4 MHz under the common-mode crossover: +19 deg of margin at +12 dB (loop bench).
-XRza1 n3a nza1 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza2 nza1 nza2 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza3 nza2 nza3 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza4 nza3 nza4 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza5 nza4 nza5 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza6 nza5 nza6 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza7 nza6 nza7 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza8 nza7 nza8 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRza9 nza8 nza9 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XCca nza9 VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-* I_f: eight PMOS units 4/2 (0.5 uA each, same density as the reference) and eight cascodes:
-*   4 uA into fb within VDD - fb >= 0.25 V.
-XPfa1 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfa2 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfa3 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfa4 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfa5 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfa6 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfa7 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfa8 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca1 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca2 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca3 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca4 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca5 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca6 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca7 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfca8 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mcas: nfet_01v8_lvt 20/1 at 4 uA (weak inversion, V_GS ~ 0.53 V over x): cg = x + V_GS stays
-*   below fb - V_DSsat; boosted by the amplifier, fb sees gm*ro*A_amp * ro(Mg).
-XNcasa fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Folded input. R_d (res_high_po_0p35, 202 kOhm) from d to VSS carries M1's current and I3's,
+*   about 1.15 uA at d ~ 0.24 V (tt; 0.25-0.29 V at res high). vcf's replica in kg_bias sets
+*   d = I_r R_r with R_r of the same sheet, so M1's current follows IBIAS, not the sheet. A
+*   resistor is the quietest sink that fits under d (4kT/R_d, no flicker term); its noise
+*   current reaches the output through M1 like I1's (noise bench: the largest share with Mf).
+XRda da VSS VSS sky130_fd_pr__res_high_po_0p35 l=202
+* Mf: nfet_01v8_lvt 8/2 at I3 = 0.2 uA (weak inversion), common gate from mf to d: holds d at
+*   vcf - V_GS(Mf). L = 2: its gate capacitance sits on d and on the vcf line, and L = 8 cost the
+*   boost loops 20 deg (loop bench); W = 8 halves the flicker of 4/2. Its V_GS noise reaches
+*   M1 divided by g_m R_d ~ 1.3, as much as R_d's own.
+XNfa_1 mfa vcf da VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNfa_2 mfa vcf da VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mf2: nfet_01v8_lvt 4/2 stacked on Mf (gate vcf2: mf ~ 0.1 V above Mf's saturation edge):
+*   n3's resistance to d rises from ~60 MOhm to several hundred, which lifts the boost loops'
+*   gain at 2 kHz by ~4 dB (44 dB at +12 dB, loop bench) for the gain error.
+XNf2a n3a vcf2 mfa VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cxn, Cxd: MIM 7 x 7 um (~0.1 pF) from n3 and from d to the shared vcf line, which kg_bias feeds
+*   through ~2 MOhm. For the common mode of the two sides vcf then follows n3 and d above a few
+*   hundred kHz, so Mf stops passing the common-mode part of M1's current and the common-mode
+*   loop is lagged (crossing ~1.9 MHz with 60-70 deg, loop bench); for the differential mode vcf
+*   stays still and the caps are only a small extra Cc.
+XCxna n3a vcf sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCxda da vcf sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* I3: two pfet_01v8 1/20 in series (1/40) at 0.2 uA on vb3, in strong inversion: the current Mf
+*   carries. Its noise current reaches M1 too, so its g_m is kept low: one 1/20 gave 80 uV of
+*   output noise at fs_hot, 1/40 gives ~57. A longer stack (1/80, 48 uV) needs V_SG ~ 1.58 V at
+*   ss -10 C in its replica diode, which left kg_bias's 0.5 uA sink in triode and I3 at 0.12 uA.
+XP3a1 n3a vb3 p3a1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3a2 p3a1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cc + Rz: MIM 14 x 14 um (~0.4 pF) under Rz = 150 kOhm (res_high_po_0p35) at n3, beside the
+*   Mg/Mc gates: the boost loops' dominant pole. The differential loop at +12 dB crosses at
+*   ~0.27 MHz (bandwidth 161 kHz at fs_hot, bw bench), the one at -2 dB at ~1.4 MHz; the zero
+*   (~2.7 MHz) gives the common-mode loop its margin; 15 x 15 left 154 kHz, 13 x 13 56 deg.
+XRza n3a nza VSS sky130_fd_pr__res_high_po_0p35 l=150
+XCca nza VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* I_f: eight PMOS units 8/4 on vbp (the reference unit: 0.5 uA each; 8/4 has half the flicker
+*   of 4/2) under eight 4/2 cascodes on vbpc: 4 uA into fb with ~0.25 V of VDD - fb.
+XPfa1 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfa2 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfa3 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfa4 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfca1 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfca2 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Mcas: nfet_01v8_lvt 20/1 at 4 uA (weak inversion): cg = x + V_GS stays below fb - V_DSsat;
+*   boosted by the amplifier, fb sees gm*ro*A_amp * ro(Mg).
+XNcasa_1 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNcasa_2 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNcasa_3 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNcasa_4 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Mc_cas: half of Mcas (10/1) at 2 uA: same density, so xc = x and Mc copies Mg exactly.
-XNccasa OUTP cga xca VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Active-cascode amplifier: MA nfet_01v8_lvt 10/2 at 0.5 uA in weak inversion: x = V_GS(MA)
-*   ~ 0.40 V; MAL one PMOS unit (0.5 uA) as its load: gain ~ 40 dB.
-XNAa cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPALa cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNccasa_1 OUTP cga xca VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNccasa_2 OUTP cga xca VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Active-cascode amplifier: MA nfet_01v8_lvt 3 x 5/1 at about 0.7 uA, deep in weak inversion
+*   (gm/ID ~ 22/V), so that x = V_GS(MA) is as low as it goes: 0.39 V at tt and fs_hot, 0.45 V
+*   at ss_cold (headroom bench x_lo_v). x - with Mcas's V_DSsat - is the floor under fb
+*   (review W5): 2 x 5/1 left Mcas 49 mV at fs_hot (extracted core), 3 x 5/1 70 mV (schematic).
+*   MAL 4 x 0.8/4 pfet_01v8 on vbp (0.17-0.19 uA a finger) as its load: gain ~ 40 dB.
+XNAa_1 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNAa_2 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNAa_3 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPALa_1 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALa_2 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALa_3 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALa_4 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * Ccg: MIM 8 x 8 um (about 0.13 pF) on the cascode gates: the active-cascode loop crossed at
 *   23 MHz with 42-46 deg; with Ccg it crosses at ~8 MHz with ~75 deg (loop bench).
 XCcga cga VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 * ---- side b (same sizes, same reasons)
-XN2b n3b vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XN2b2 n3b vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-XRzb1 n3b nzb1 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb2 nzb1 nzb2 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb3 nzb2 nzb3 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb4 nzb3 nzb4 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb5 nzb4 nzb5 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb6 nzb5 nzb6 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb7 nzb6 nzb7 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb8 nzb7 nzb8 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XRzb9 nzb8 nzb9 VSS sky130_fd_pr__res_high_po_1p41 l=6.835
-XCcb nzb9 VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-XPfb1 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfb2 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfb3 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfb4 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfb5 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfb6 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfb7 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfb8 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb1 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb2 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb3 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb4 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb5 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb6 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb7 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfcb8 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNcasb fbb cgb xb VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNccasb OUTN cgb xcb VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNAb cgob xb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPALb cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRdb db VSS VSS sky130_fd_pr__res_high_po_0p35 l=202
+XNfb_1 mfb vcf db VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNfb_2 mfb vcf db VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNf2b n3b vcf2 mfb VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCxnb n3b vcf sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCxdb db vcf sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XP3b1 n3b vb3 p3b1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3b2 p3b1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRzb n3b nzb VSS sky130_fd_pr__res_high_po_0p35 l=150
+XCcb nzb VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XPfb1 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfb2 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfb3 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfb4 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfcb1 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPfcb2 fbb vbpc pfb VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNcasb_1 fbb cgb xb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNcasb_2 fbb cgb xb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNcasb_3 fbb cgb xb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNcasb_4 fbb cgb xb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNccasb_1 OUTN cgb xcb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNccasb_2 OUTN cgb xcb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNAb_1 cgob xb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNAb_2 cgob xb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNAb_3 cgob xb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPALb_1 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALb_2 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALb_3 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALb_4 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XCcgb cgb VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-* estimated wire loads
-Cw_fba fba VSS 20f
-Cw_fbb fbb VSS 20f
-Cw_pfa pfa VSS 10f
-Cw_pfb pfb VSS 10f
-Cw_cga cga VSS 10f
-Cw_cgb cgb VSS 10f
-Cw_nza nza9 VSS 5f
-Cw_nzb nzb9 VSS 5f
 .ends kg_boost

@@ -24,19 +24,4 @@ XSb4 fbb s4 tb4 VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 p
 XSb5 fbb s5 tb5 VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSb6 fbb s6 tb6 VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSb7 fbb s7 tb7 VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire loads: the tap lines run along the string
-Cw_ta1 ta1 VSS 5f
-Cw_ta2 ta2 VSS 5f
-Cw_ta3 ta3 VSS 5f
-Cw_ta4 ta4 VSS 5f
-Cw_ta5 ta5 VSS 5f
-Cw_ta6 ta6 VSS 5f
-Cw_ta7 ta7 VSS 5f
-Cw_tb1 tb1 VSS 5f
-Cw_tb2 tb2 VSS 5f
-Cw_tb3 tb3 VSS 5f
-Cw_tb4 tb4 VSS 5f
-Cw_tb5 tb5 VSS 5f
-Cw_tb6 tb6 VSS 5f
-Cw_tb7 tb7 VSS 5f
 .ends kg_switch

@@ -17,9 +17,12 @@ amplifier), and the project row ``output_common_mode`` holds it within 0.8–1.0
 -----------------------------------------------
 
 Listing only the leaves for sign-off leaves the wiring between them (tap lines, fb, A, n3)
-unchecked and its capacitance out of the extracted rows. The core is not drawn yet; the rule is
-kept in the ``drawn-core`` item of ``signoff/pending``: the core is drawn, checked (DRC, LVS by
-netgen) and extracted as one assembled cell, in an analog configuration of its own.
+unchecked and its capacitance out of the extracted rows. The core (kg_core: both sides' level
+shifter, boost, mirror, switches and string) is now drawn as one assembled cell (``layout/``) and
+signed off in its own analog configuration, ``signoff/kg_core.toml``: DRC, LVS by netgen against
+``circuit/kg_core.spice`` (so the wiring between the blocks is compared), extraction, the project
+rows core_symmetry and core_area, and a planted layout fault (``tests/faults/``, the two sides'
+tap straps swapped) that LVS must catch. The whole IP's rows are run on the extracted core.
 
 3. A start-up that settles in the wrong state
 ---------------------------------------------

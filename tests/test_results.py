@@ -24,9 +24,33 @@ def test_table_goes_between_markers(tmp_path):
     assert results.main(["--run", str(run), "--readme", str(readme), "--date", "2026-12-23"]) == 0
     text = readme.read_text()
     assert text.startswith("intro\n") and text.endswith(f"{results.END}\nafter\n")
-    assert "old" not in text
+    assert "\nold\n" not in text
     assert "| Supply current | at most 30 | 21.4 |" in text
     assert "of 2026-12-23" in text and "schematic" in text
+
+
+def test_netlists_named_extracted_or_schematic(tmp_path):
+    run = make_run(tmp_path)
+    (run / "netlists").mkdir()
+    for name in ("kg_core.spice", "kg_bias.schematic.spice", "kg_dec.schematic.spice"):
+        (run / "netlists" / name).write_text("* netlist\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results.BEGIN}\n{results.END}\n")
+    assert results.main(["--run", str(run), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert "extracted from the drawn layout (capacitance only): kg_core;" in text
+    assert "schematic: kg_bias, kg_dec." in text
+
+
+def test_two_runs_both_copied(tmp_path):
+    one = make_run(tmp_path / "a")
+    two = make_run(tmp_path / "b", TABLE.replace("Supply current", "Core area"))
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results.BEGIN}\n{results.END}\n")
+    assert results.main(["--run", str(one), "--run", str(two), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert "| Supply current |" in text and "| Core area |" in text
+    assert "no netlist recorded in the run folder" in text
 
 
 def test_missing_table_fails_and_keeps_readme(tmp_path):

@@ -1,0 +1,430 @@
+# kedgegain design notes
+
+Each design decision that a figure forced, each design failure met on the way with its cause and
+fix, and the tables that the sizes rest on. Figures are from the schematic (transistor netlists
+with junction areas and estimated wire loads) unless marked extracted; each names the bench and
+corner of the run that made it (`signoff sim signoff/kedgegain.toml BENCH --corner C`, or the
+whole `signoff run signoff/kedgegain.toml`, of 2026-12-23). Where a figure is from a circuit as
+it then was, on the way to the present one, the note says so.
+
+## 1. The node-A window at 1.62 V (review R4, W1, W2, W5)
+
+### Why the first circuit could not close it
+
+In the first circuit M1 (pfet_01v8_lvt 20/4) drove n3, the gates of Mg and Mc, directly: A − n3
+was M1's V_SD, and n3 = V_GS(Mg). At the fast-PMOS, slow-NMOS hot corner (fs 70 °C) at the
+lowest input (vip = 0.165 V) that left M1 79 mV of V_SD against ~0.12 V of V_DSsat (headroom
+bench, fs_hot, first circuit): gain error −0.53 dB, THD −27 dBc. The window's sum (design review,
+W1): 1.62 V less the input range (0.31 V) less the spread of M1's V_SG between sf −10 °C and
+fs 70 °C (0.34–0.41 V, by density) leaves ~0.9 V for the top (I1 and I_f), M1 and the floor
+under n3; as drawn it was 0.1–0.2 V short.
+
+Device runs of candidate M1s (scratch decks on the kit at each process/temperature line, a forced
+1 µA into the source, drain held; results below) showed that no single device or self-cascode
+fits while n3 = V_GS(Mg) ties M1's drain to the NMOS corner: a wide, short Mg (240/0.5) brings n3
+to 0.33 V at fs 70 °C but 0.23 V at sf 70 °C, where the sink under n3 then has no room, and M1
+needs its drain at or below ~0.30 V at fs 70 °C for a loss under 0.1 dB.
+
+| M1 (pfet_01v8_lvt, 1 µA) | A at fs 70 °C, vip 0.165 | loss there, drain 0.25 V | drain 0.30 V | A at sf −10 °C, vip 0.475 |
+|---|---|---|---|---|
+| single 20/4 | 0.478 V | −0.21 dB | −0.49 dB | 1.196 V |
+| single 10/8 | 0.629 | −0.06 | −0.11 | 1.312 |
+| single 20/8 | 0.552 | −0.07 | −0.15 | 1.255 |
+| self-cascode 10/4 over 40/1 | 0.547 | −0.09 | −0.24 | 1.252 |
+| self-cascode 10/4 over 30/1.5 (chosen) | 0.555 | −0.08 | — | 1.257 |
+| self-cascode 20/4 over 60/1.5 | 0.489 | −0.12 | — | 1.207 |
+
+### The fix: a folded input (kg_boost), so that M1's drain no longer sits at V_GS(Mg)
+
+M1's drain is now the node d of a folded input: a resistor R_d to VSS carries M1's current and
+I3's, and the stacked common-gate pair Mf/Mf2 (gates vcf, vcf2) holds d at vcf − V_GS(Mf) and
+passes the change of M1's current up to n3, which I3 feeds from VDD. d is set by a replica in
+kg_bias (d = I_r R_r with R_r on R_d's sheet), ~0.24 V at tt and 0.25–0.29 V at res high, the
+same at every NMOS corner; n3 is free, so Mg and Mc are source-degenerated (a 75 kΩ resistor a
+unit) and sit at n3 ~ 0.6 V. M1 became a self-cascode (10/4 over 30/1.5 in one well at A, drawn as 2 × 5/4 over 6 × 5/1.5), whose
+lower device needs only saturation at the trough. I1 went from a cascoded long PMOS (0.57 V of
+room) to a resistor-degenerated one (R1 = 180 kΩ under a pfet 8/4, ~0.3 V). The I2 sink under n3
+is gone: R_d takes its place, with 4kT/R_d noise and no flicker term.
+
+The window on the whole circuit (headroom bench, every locked corner, the whole
+`signoff run signoff/kedgegain.toml` of 2026-12-23 with the extracted core): each listed device's
+V_DS − V_DSsat, read from a probe copy of the device whose terminals are set to the IP's node
+voltages, at the lowest input (code 7) and at the highest (code 0). The least of them is the
+figure of the project row headroom_margin (≥ 50 mV).
+
+| corner | least margin | where | M1 lower device at 0.165 V | M1 pair g_m/g_ds at 0.165 V / 0.475 V | I1 (P1) at 0.475 V | I_f source | Mcas | x | switch drive at 0.475 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 80.3 mV | Mf | 330 mV | 397 / 503 | 455 mV | 95 mV | 273 mV | 0.394 V | 559 mV |
+| ss_cold | 91.3 | I_f source | 475 | 431 / 501 | 127 | 91 | 376 | 0.450 | 148 |
+| sf_cold | 69.9 | I1 (P1) | 520 | 436 / 504 | 70 | 89 | 488 | 0.396 | 194 |
+| fs_hot | 57.4 | M1 lower | 57 | 55 / 433 | 440 | 100 | 68 | 0.388 | 577 |
+| ff_hot | 62.0 | Mf | 176 | 244 / 485 | 792 | 101 | 174 | 0.334 | 983 |
+
+The two ends of the window are fs_hot at the lowest input (M1's lower device, 57 mV) and sf_cold
+at the highest (I1's PMOS, 70 mV). Mcas keeps 68 mV at fs_hot with x = V_GS(MA) = 0.388 V (W5:
+MA is 3 × 5/1 at ~0.7 µA, so x sits lower than with the first 10/2 and the floor under fb keeps
+its margin at every corner). M1's g_m/g_ds at the trough falls to 55 at fs_hot (W1 asked for
+more than saturation); the gain error there is −0.090 dB, inside the ±0.3 dB row (and the 0.1 dB of W1's aim), because the
+boost loop's gain and the folded node d, not M1 alone, set it. The device facts of the window at
+all eleven process and temperature lines (1.62 V, and 1.98 V for ff) are in § 1.1, from
+`make gmid`.
+
+### 1.1 Device facts at the eleven lines
+
+`make gmid` (kedgegain/headroom.py) prints them into build/gmid/headroom.md; the tables are copied
+here from its run of 2026-12-23. Each device is simulated as one finger of its total width (M1
+10/4 over 30/1.5, the Mg/Mc unit 10/2, MA 15/1, Mf 8/2); the netlists draw them as fingers of 5 µm
+(4 µm for Mf), whose model bin can differ, so these are design facts and the whole-circuit
+headroom bench above is the signed figure (at fs_hot it reads M1's lower device at 57 mV, this
+table 97 mV at d = 0.24 V: d there is 0.27–0.29 V at res high).
+
+#### M1 pair: the lower device's V_SD − V_DSsat at the lowest input, and the pair's g_m/g_ds (A held)
+
+| corner | margin (mV) vip 0.165, d 0.21 | margin (mV) vip 0.165, d 0.24 | margin (mV) vip 0.165, d 0.29 | g_m/g_ds vip 0.165, d 0.21 | g_m/g_ds vip 0.165, d 0.24 | g_m/g_ds vip 0.165, d 0.29 | g_m/g_ds vip 0.475, d 0.21 | g_m/g_ds vip 0.475, d 0.24 | g_m/g_ds vip 0.475, d 0.29 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 °C | 359 | 329 | 279 | 372 | 360 | 336 | 442 | 437 | 427 |
+| tt -10 °C | 436 | 406 | 357 | 383 | 375 | 360 | 442 | 437 | 428 |
+| tt 70 °C | 271 | 242 | 192 | 338 | 316 | 267 | 435 | 430 | 419 |
+| ss -10 °C | 521 | 491 | 441 | 403 | 397 | 384 | 461 | 456 | 447 |
+| ss 70 °C | 356 | 326 | 277 | 381 | 369 | 342 | 454 | 449 | 439 |
+| ff -10 °C | 352 | 322 | 272 | 357 | 346 | 322 | 424 | 419 | 410 |
+| ff 70 °C | 187 | 157 | 108 | 258 | 218 | 139 | 414 | 407 | 395 |
+| sf -10 °C | 576 | 546 | 496 | 413 | 407 | 396 | 473 | 467 | 458 |
+| sf 70 °C | 411 | 382 | 332 | 397 | 387 | 368 | 463 | 458 | 449 |
+| fs -10 °C | 292 | 262 | 212 | 334 | 317 | 280 | 414 | 409 | 399 |
+| fs 70 °C | 126 | 97 | 48 | 170 | 121 | 53 | 400 | 392 | 376 |
+
+#### Mg/Mc unit nfet_01v8_lvt 10/2 over R_s (res_high_po_0p69, l = 158, 75 kΩ), drain at x; MA and Mf
+
+| corner | n3 at 0.75 µA | n3 at 2 µA | n3 at 3.25 µA | V_GS at 2 µA | V_S at 2 µA | MA 15/1, 0.7 µA (x): V_GS / V_DSsat | Mf 8/2, 0.2 µA, V_SB = d: V_GS / V_DSsat |
+|---|---|---|---|---|---|---|---|
+| tt 27 °C | 0.494 | 0.650 | 0.785 | 0.500 | 0.150 | 0.396 / 0.043 | 0.430 / 0.045 |
+| tt -10 °C | 0.519 | 0.670 | 0.801 | 0.522 | 0.147 | 0.427 / 0.038 | 0.460 / 0.040 |
+| tt 70 °C | 0.466 | 0.629 | 0.771 | 0.475 | 0.153 | 0.362 / 0.049 | 0.397 / 0.051 |
+| ss -10 °C | 0.538 | 0.687 | 0.817 | 0.542 | 0.145 | 0.448 / 0.038 | 0.480 / 0.040 |
+| ss 70 °C | 0.485 | 0.646 | 0.786 | 0.495 | 0.151 | 0.383 / 0.049 | 0.417 / 0.051 |
+| ff -10 °C | 0.500 | 0.652 | 0.786 | 0.503 | 0.150 | 0.405 / 0.038 | 0.439 / 0.040 |
+| ff 70 °C | 0.447 | 0.612 | 0.759 | 0.456 | 0.156 | 0.340 / 0.049 | 0.376 / 0.051 |
+| sf -10 °C | 0.491 | 0.642 | 0.773 | 0.494 | 0.147 | 0.396 / 0.038 | 0.431 / 0.040 |
+| sf 70 °C | 0.438 | 0.601 | 0.748 | 0.447 | 0.153 | 0.331 / 0.049 | 0.368 / 0.051 |
+| fs -10 °C | 0.547 | 0.698 | 0.829 | 0.551 | 0.147 | 0.457 / 0.038 | 0.488 / 0.040 |
+| fs 70 °C | 0.494 | 0.657 | 0.798 | 0.504 | 0.153 | 0.392 / 0.049 | 0.425 / 0.051 |
+
+#### Window
+
+A = vip + V_SG(M1) with d = 0.24 V; the switch drive is VDD − A − V_T of the native switch (1/0.9)
+with its source at A; n3 is the Mg/Mc unit's gate at 2 µA; x = V_GS(MA).
+
+| corner | A at 0.165 | A at 0.475 | M1 lower margin at 0.165 (mV) | VDD − A at 0.475 | n3 | x | V_T native at A(0.475) | switch drive |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 °C, 1.62 V | 0.757 | 1.066 | 329 | 0.554 | 0.650 | 0.396 | 0.198 | 0.356 |
+| tt -10 °C, 1.62 V | 0.818 | 1.127 | 406 | 0.493 | 0.670 | 0.427 | 0.239 | 0.253 |
+| tt 70 °C, 1.62 V | 0.686 | 0.996 | 242 | 0.624 | 0.629 | 0.362 | 0.149 | 0.475 |
+| ss -10 °C, 1.62 V | 0.897 | 1.206 | 491 | 0.414 | 0.687 | 0.448 | 0.282 | 0.132 |
+| ss 70 °C, 1.62 V | 0.765 | 1.074 | 326 | 0.546 | 0.646 | 0.383 | 0.193 | 0.353 |
+| ff -10 °C, 1.62 V | 0.740 | 1.050 | 322 | 0.570 | 0.652 | 0.405 | 0.196 | 0.374 |
+| ff 70 °C, 1.98 V | 0.609 | 0.918 | 157 | 1.062 | 0.612 | 0.340 | 0.106 | 0.957 |
+| ff 70 °C, 1.62 V | 0.609 | 0.918 | 157 | 0.702 | 0.612 | 0.340 | 0.106 | 0.597 |
+| sf -10 °C, 1.62 V | 0.948 | 1.257 | 546 | 0.363 | 0.642 | 0.396 | 0.183 | 0.180 |
+| sf 70 °C, 1.62 V | 0.816 | 1.125 | 382 | 0.495 | 0.601 | 0.331 | 0.094 | 0.401 |
+| fs -10 °C, 1.62 V | 0.686 | 0.995 | 262 | 0.625 | 0.698 | 0.457 | 0.295 | 0.330 |
+| fs 70 °C, 1.62 V | 0.554 | 0.863 | 97 | 0.757 | 0.657 | 0.392 | 0.204 | 0.553 |
+
+## 2. Noise (review R1, W4)
+
+Run: noise bench at +12 dB, the whole `signoff run signoff/kedgegain.toml` of 2026-12-23 with the
+extracted core: 214.1 µVrms at tt, 242.6 at fs_hot (limit 250), 195.6–242.6 over the five
+corners. The shares below are from schematic runs of the same bench (`signoff sim
+signoff/kedgegain.toml noise --corner tt` and `--corner fs_hot`, with `--schematic`: totals 216.6
+and 245.8 µVrms), because the extracted netlist's devices carry flat names; the bench prints every
+device's share (ngspice `noise ... 1`, `print all` in the integrated plot) and the groups below
+add both sides.
+
+| share (µVrms, both sides, schematic) | tt | fs_hot |
+|---|---|---|
+| R_d, the folded input's sink | 112 | 126 |
+| Mf (its V_GS noise moves d) | 96 | 108 |
+| the string (R_tot = 136 units, in series with the input) | 79 | 90 |
+| I3 | 73 | 84 |
+| M1 upper devices (lower devices) | 59 (8) | 68 (10) |
+| R1 (I1's resistor) and P1 | 49 and 30 | 56 and 33 |
+| I_f | 42 | 49 |
+| Mc's R_s and Mc | 33 and 23 | 38 and 26 |
+| Mg's R_s and Mg | 23 and 16 | 26 and 18 |
+| R_L | 25 | 29 |
+| I_cm (MOS and R_cm) | 28 and 32 | 31 and 34 |
+| the rest | 10 | 13 |
+
+Every source that sets M1's current (R_d, Mf, I3, I1) reaches the output through the same
+transimpedance, k R_L (1 + 2 (R_outer + 1/g_m1) / R_conv) ≈ 0.88 MΩ at +12 dB at tt (a current
+injected at d, AC at 1 kHz; 1.02 MΩ at fs_hot), of which the 1/g_m1 part is ~40 %: raising g_m1
+removes at most that. The first circuit had the same structure of budget with its I2 sinks
+(126 µV a side with 82 µV of flicker) and I1 (40 µV). Steps taken, each measured at fs_hot on the
+circuit as it then was:
+
+1. I2 (long NMOS sinks) replaced by R_d under a folded input: the sink's noise becomes 4kT/R_d
+   with no flicker term; the fold adds Mf's and I3's noise (the first folded cut read 284 µVrms).
+2. I3 from one pfet 1/20 to two in series (1/40): 80 → 58 µV a side. Four in series (48 µV) left
+   the replica's sink in triode at ss −10 °C (I3 0.12 µA there), so two.
+3. Mf 4/2 → 8/2: its flicker halves (31 → 19 µV a side).
+4. I_cm from long cascoded sinks to resistor-degenerated units: 49 → 22 µV a side.
+5. I_f and every PMOS unit on vbp from 4/2 to 8/4 (flicker of I_f 33 → 18 µV a side); Mg/Mc
+   degeneration from 50 to 75 kΩ: 245.6 → 239.4 µVrms.
+6. d raised by 20 mV at fs_hot (R_r 147 → 159 kΩ, later 155): R_d's noise goes as 1/d and Mf's
+   as 1/d², bounded by M1's margin at fs_hot (headroom_margin ≥ 50 mV).
+
+What is left is structural: R_d + Mf ≈ 4kT/R_d (1 + n² U_T / (2 I3 R_d)) with R_d = d / I_d and d
+bounded by the window at fs_hot. The noise row is met on the extracted core with 7.4 µV (3 %) to
+spare at fs_hot; the aim of 225 µVrms there is not reached.
+
+### 2.1 The resistors' 1/f noise (an estimate, not part of the signed figure)
+
+The kit's res_high_po model has no flicker term, so .noise leaves out the 1/f noise of every
+resistor that carries DC. Bound on it, from Hooge's relation S_R/R² = α_H / (N f), N = the
+resistor's free carriers (sheet carrier density 1/(q µ R_sh) times area, µ taken as 20 cm²/Vs;
+R_sh ~ 330–350 Ω/□), with α_H between 1.26·10⁻⁶ (S. L. Jang, "A model of 1/f noise in
+polysilicon resistors", Solid-State Electronics, 1990) and 1.45·10⁻³ (the value derived for low to
+moderately doped films in "An analytical model for 1/f noise in polycrystalline silicon thin
+films", 1990). Each resistor's 1/f output is its thermal output (noise bench, tt) times
+√(V I α_H ln(10⁴) / (4kT N · 10⁵ Hz)):
+
+| resistor (each side) | V, I | area | 1/f at α_H = 1.26·10⁻⁶ | at 1.45·10⁻³ |
+|---|---|---|---|---|
+| R_d | 0.24 V, 1.1 µA | 73 µm² | 0.1 µV | 4.5 µV |
+| R1 | 0.17 V, 0.94 µA | 63 µm² | < 0.1 | 1.7 |
+| Mc's R_s | 0.15 V, 2 µA | 109 µm² | < 0.1 | 1.1 |
+| R_L | 0.9 V, 4.5 µA | 1041 µm² | < 0.1 | 1.0 |
+
+Together 0.2–7 µVrms at the differential output (tt), against 214 µVrms of .noise: under 0.1 %
+of the noise power at the upper bound. Halving µ raises it by √2.
+
+## 3. The boost loops' stability and gain at 2 kHz (R2, R6)
+
+The differential loop at +12 dB carries only the share of Mg's current that crosses R_conv; the
+common-mode loop carries all of it into A, and sees the outer string sections' RC on the way:
+at code 7 its loop gain is ~19 dB above the differential one's, and with Cc set for the
+bandwidth (the differential crossover at +12 dB must be ~0.3 MHz) it crossed at ~2.5 MHz with
+15–35° (loop bench, first folded cut). Fixes, in order (loop bench at tt and ff_hot, the worst):
+
+1. Rz in series with Cc (150 kΩ, res_high_po_0p35 with little parasitic): a zero near 2.7 MHz.
+2. Mf from 4/8 to 4/2 (the gate capacitance on d and on the vcf line): +20° on both modes.
+3. A lag on the common mode alone: the vcf line (Mf's gates, shared by both sides) is fed from
+   its replica through ~1–2 MΩ (three nfet 0.5/20 in triode) and coupled to both n3 and both d by
+   0.1 pF MIMs (Cxn, Cxd). For the common mode vcf then follows the two sides above a few hundred
+   kHz and Mf stops passing the common-mode part of M1's current; for the differential mode vcf
+   stays still. CM crossover ~1.9 MHz with 61–79°, differential at +12 dB 0.27 MHz with 88°.
+4. Mf stacked under Mf2 (gate vcf2): n3's resistance to d from ~60 MΩ to several hundred, the
+   loop gain at 2 kHz at +12 dB from 37.7 to ~42.5 dB (gain error −0.02 to −0.09 dB over the
+   corners). The review's target of 50 dB is not met: at that crossover an integrator gives
+   ~43 dB at 2 kHz, and a faster loop breaks the common-mode margin.
+
+Result (loop, replica and bw benches, the whole `signoff run` of 2026-12-23 with the extracted
+core): boost loops ≥ 60.55° (ff_hot), active cascodes ≥ 79.1°, replica ≥ 65.1° (sf_cold);
+bandwidth 157.5 kHz (fs_hot) to 196.0 kHz. On the schematic the bandwidth was 173–219 kHz; the
+drawn core's wiring capacitance costs about 10 %, and 157.5 kHz leaves 5 % above the row.
+
+## 4. Mismatch
+
+Step error sigma (30 samples at tt, step bench, the sign-off run of 2026-12-23 with the extracted core): ≤ 0.0070 dB
+(limit 0.1). Offset sigma at +12 dB (offset bench, 30 samples at tt, same run): 8.06 mV against the
+stretch limit of 5 mV, so the stretch row stays unmet; its shares are in § 4.1. The quadrature sum
+of the device shares (12.1 mV) and the 30-sample bench (8.06 mV, known to about ±13 %) differ by
+more than the sampling error; the cause of that gap was not found, and the bench's figure is the
+one the stretch row is judged on. The two largest groups, Mf and the M1 pair, are each about a
+third of the variance: halving the offset would need both about four times their gate area, which
+the A window (Mf's V_GS, M1's V_SG spread) and the boost loops' speed do not leave room for.
+
+Run: `make offset-shares` (kedgegain/offset_shares.py) of 2026-12-23, on the schematic netlists,
+its printed table copied here.
+
+### 4.1 Offset shares at tt (27 °C, 1.8 V, code 7, both inputs at 0.32 V)
+
+Share of a device = |S| × σ. S: the output offset's sensitivity (ngspice `sens` at the offset bench's operating point: mV out per mV in series with the gate, or per % of resistance). σ: the device's own mismatch from the kit (tt_mm, seeds 1, 2, …, one a deck of 1 class(es); 1000 copies of a MOS alone at its operating point: σ of V_GS at its current; 1000 copies of a resistor: σ of R). Groups and the total add in quadrature (independent draws). MOS devices under 10 nA carry no DC current: σ taken as 0.
+
+| group | devices | S (magnitude) | σ of one device | share (mV) | share of σ² | largest device |
+|---|---|---|---|---|---|---|
+| Mf | 4 MOS 4/2 | 1.85–1.87 mV/mV | 1.89 mV | 7.02 | 33.7 % | xkg.xboost.xnfb_2 (3.52 mV) |
+| M1 pair (upper and lower devices) | 16 MOS 5/1.5, 5/4 | 0.111–1.65 mV/mV | 2.05–3.58 mV | 6.92 | 32.8 % | xkg.xls.xm1ub_1 (3.39 mV) |
+| Mg/Mc units | 12 MOS 5/2 | 0.436–0.873 mV/mV | 1.71 mV | 3.66 | 9.1 % | xkg.xmir.xmcb1_2 (1.49 mV) |
+| R_d | 2 R l=202 | 10–10.1 mV/% | 0.24 % | 3.41 | 8.0 % | xkg.xboost.xrdb (2.42 mV) |
+| I_f units | 8 MOS 16/4 | 1.44 mV/mV | 0.75 mV | 3.05 | 6.4 % | xkg.xboost.xpfa1 (1.08 mV) |
+| I1: P1 | 4 MOS 4/4 | 0.83–0.843 mV/mV | 1.52 mV | 2.54 | 4.4 % | xkg.xls.xp1b_1 (1.28 mV) |
+| I3 | 4 MOS 1/20 | 0.39–0.895 mV/mV | 1.34–1.39 mV | 1.85 | 2.3 % | xkg.xboost.xp3b1 (1.20 mV) |
+| I1: R1 | 2 R l=180 | 3.65–3.71 mV/% | 0.258 % | 1.34 | 1.2 % | xkg.xls.xr1b (0.96 mV) |
+| loads R_L | 216 R l=6.835 | 0.082 mV/% | 0.856 % | 1.03 | 0.7 % | xkg.xdeg.xrln106 (0.07 mV) |
+| Mg/Mc R_s | 6 R l=158 | 1.52–3.04 mV/% | 0.195 % | 1.03 | 0.7 % | xkg.xmir.xrcb1 (0.59 mV) |
+| I_cm units (MOS and R_cm) | 8 MOS 4/8; 8 R l=320 | 0.407 mV/mV; 0.998 mV/% | 0.629 mV; 0.193 % | 0.91 | 0.6 % | xbias.xncmp1 (0.26 mV) |
+| bias (shared lines) | 31 MOS; 3 R l=125, l=155, l=360 | 1.81e-13–0.149 mV/mV; 0.000785–0.0844 mV/% | 0.854–2.16 mV; 0.188–0.304 % | 0.24 | 0.0 % | xbias.xpn (0.15 mV) |
+| Mf2 | 2 MOS 4/2 | 0.0663–0.0668 mV/mV | 1.96 mV | 0.18 | 0.0 % | xkg.xboost.xnf2b (0.13 mV) |
+| string | 136 R l=6.835 | 0.000282–0.00761 mV/% | 0.856 % | 0.07 | 0.0 % | xkg.xdeg.xrs014 (0.01 mV) |
+| I_f cascodes | 4 MOS 16/2 | 0.0234 mV/mV | 1.06 mV | 0.05 | 0.0 % | xkg.xboost.xpfca1 (0.02 mV) |
+| Mc_cas | 4 MOS 5/1 | 0.008 mV/mV | 2.52 mV | 0.04 | 0.0 % | xkg.xboost.xnccasb_2 (0.02 mV) |
+| Mcas | 8 MOS 5/1 | 0.004 mV/mV | 2.52 mV | 0.03 | 0.0 % | xkg.xboost.xncasb_1 (0.01 mV) |
+| cmrep replica | 13 MOS; 218 R l=320, l=6.835 | 5.9e-09–7.7e-06 mV/mV; 1.18e-07–5.71e-06 mV/% | 0.629–2.77 mV; 0.193–0.856 % | 0.00 | 0.0 % | xcmrep.xnmc1 (0.00 mV) |
+| active-cascode amplifier MA, MAL | 14 MOS 0.8/4, 5/1 | 4.04e-07–1.36e-06 mV/mV | 2.39–3.33 mV | 0.00 | 0.0 % | xkg.xboost.xnab_3 (0.00 mV) |
+| selector switches | 16 MOS 1/0.9 | 4.78e-18–1.95e-07 mV/mV | 16–17 mV | 0.00 | 0.0 % | xkg.xsw.xsb7 (0.00 mV) |
+| input selector | 8 MOS 0.42/0.15, 0.84/0.15, 1/0.15 | 1.08e-20–1.13e-08 mV/mV | no current | 0.00 | 0.0 % | xinsel.xmpt (0.00 mV) |
+| decoder | 70 MOS 0.42/0.15, 0.84/0.15 | 1.95e-42 mV/mV | no current | 0.00 | 0.0 % | xdec.xmpi2 (0.00 mV) |
+| Rz | 2 R l=150 | 0 mV/% | 0.293 % | 0.00 | 0.0 % | xkg.xboost.xrza (0.00 mV) |
+
+- Sum over all 819 devices (quadrature): **12.09 mV**.
+- Offset with the nominal models (no mismatch): 0.762 mV.
+- The offset bench itself (signoff sim, tt, sigma of 30 samples, known to ±13 %): 8.06 mV.
+- Netlists: circuit/*.spice as read, sha256 4abf24d458a0.
+
+#### The 10 largest device shares, with a finite-difference check of S
+
+| device | model, W/L or l | I (µA) | S (sens) | S (±1 mV / ±1 %) | σ | share (mV) |
+|---|---|---|---|---|---|---|
+| xkg.xboost.xnfb_2 | nfet_01v8_lvt 4/2 | 0.117 | -1.867 mV/mV | -1.867 mV/mV | 1.89 mV | 3.52 |
+| xkg.xboost.xnfb_1 | nfet_01v8_lvt 4/2 | 0.117 | -1.867 mV/mV | -1.867 mV/mV | 1.89 mV | 3.52 |
+| xkg.xboost.xnfa_1 | nfet_01v8_lvt 4/2 | 0.117 | +1.852 mV/mV | +1.852 mV/mV | 1.89 mV | 3.49 |
+| xkg.xboost.xnfa_2 | nfet_01v8_lvt 4/2 | 0.117 | +1.852 mV/mV | +1.852 mV/mV | 1.89 mV | 3.49 |
+| xkg.xls.xm1ub_1 | pfet_01v8_lvt 5/4 | 0.443 | -1.653 mV/mV | -1.653 mV/mV | 2.05 mV | 3.39 |
+| xkg.xls.xm1ub_2 | pfet_01v8_lvt 5/4 | 0.443 | -1.653 mV/mV | -1.653 mV/mV | 2.05 mV | 3.39 |
+| xkg.xls.xm1ua_1 | pfet_01v8_lvt 5/4 | 0.443 | +1.653 mV/mV | +1.653 mV/mV | 2.05 mV | 3.39 |
+| xkg.xls.xm1ua_2 | pfet_01v8_lvt 5/4 | 0.443 | +1.653 mV/mV | +1.653 mV/mV | 2.05 mV | 3.39 |
+| xkg.xboost.xrdb | res_high_po_0p35 l=202 | 1.12 | +10.1 mV/% | +10.12 mV/% | 0.24 % | 2.42 |
+| xkg.xboost.xrda | res_high_po_0p35 l=202 | 1.12 | -10.02 mV/% | -10.03 mV/% | 0.24 % | 2.40 |
+
+Mismatch classes whose copies' mean V_GS is off the circuit's (their devices' S is in the group table):
+
+- xkg.xsw.xsa7 (nfet_03v3_nvt 1/0.9, V_DS 0.596 mV): the copies' mean V_GS 0.9395 V against the circuit's 0.9165 V
+- xkg.xsw.xsb7 (nfet_03v3_nvt 1/0.9, V_DS 0.642 mV): the copies' mean V_GS 0.9405 V against the circuit's 0.9167 V
+- xbias.xpst1 (pfet_01v8 0.5/20, V_DS 218 mV): the copies' mean V_GS 1.8011 V against the circuit's 1.7998 V
+
+## 5. Design failures, causes and fixes
+
+Items 1–15 are from the first landing (circuit as it then was); 16 onwards from this stage.
+
+1. **Bias cascode gates too far from the rails.** First cut: the vbnc diode 0.5/16 and the vbpc
+   diode 1/8 gave 0.31 V and 0.24 V of cascode drive beyond the unit's V_GS, eating the n3 and
+   OUT headroom. Cause: W/L ratios chosen for a square-law device; the units run in moderate
+   inversion. Fix: 0.5/6 and 1/4, later 1/6 when the probe showed the 4/2 PMOS units under the
+   I_f cascodes with 17 mV of V_SD margin (now 64 mV at tt).
+2. **Output noise 521 µVrms at +12 dB** (noise bench, tt, first cut; limit 250). Cause, from the
+   per-device breakdown: the I2 sink (2/4 at 0.5 µA, gm 7.9 µS) supplied 79 % of the power (flicker
+   and thermal parts together): an AC current into n3 must be carried by M1, so it appears at A as
+   i/g_m1 and goes out through the gain (transimpedance from n3 to the output 1.26 MΩ, against
+   the 0.1 MΩ a current into the string would see). The I_cm sinks came next. Fix: I2, I_cm and
+   I1 as long low-g_m devices in strong inversion (nfet 0.7/20, gm/ID ≈ 5; pfet 1/16) from their
+   own bias diodes, M1 at 1 µA; 255 µVrms at tt, 285 at fs_hot after the later changes. Trade:
+   I2's V_DSsat (0.33 V) sat close under n3 (0.10 V margin at tt). Superseded by the folded input
+   (§ 1, § 2): I2 is gone.
+3. **Common-mode boost loop at 27° phase margin** (loop bench, tt; differential 74–87°). Causes:
+   the pole at A, where M1's gate area (8/8, 0.6 pF) meets 1/g_m1 (190 kΩ at 0.5 µA), and n3
+   loaded by 7 pF of Mg/Mc gates, so Cc could not shape the loop. The common-mode loop carries all
+   of Mg's current into A, the differential one only the share that crosses R_conv (0.12 at
+   +12 dB), so it crosses 9× higher. Fixes, in order: M1 20/4 at 1 µA (27° → 44°); mirror units
+   30/4 (120 µm² each, flicker still small in the breakdown) and Cc 45 × 45 µm MIM with Rz = 9
+   string units in series, a zero at about 2.4 MHz (→ 66° worst at tt, 64° worst over the five
+   corners). Three recorded attempts before the zero: M1 16/2, 12/1, 8/1 (44–47°).
+4. **Active-cascode loops at 42–46°** (loop bench, tt). Cause: nothing but the cascode gates'
+   own capacitance set the amplifier's pole; the crossover (23 MHz) met the pole at x. Fix: an
+   8 × 8 µm MIM on each cascode gate: 72–79° over the five corners.
+5. **Bandwidth 150.7 kHz at tt, 131 kHz at ff_hot** (bw bench). Cause: the closed-loop gain at
+   +12 dB followed the differential boost loop's crossover (166 kHz), not the output pole. Fixed
+   by the loop changes of item 3: 185–221 kHz over the corners.
+6. **An uncascoded I_cm sink cost 0.07 dB of gain** (gain bench, tt): its r_out (about 20 MΩ)
+   loads R_L. Fix: an nfet_01v8_lvt 4/1 cascode per unit with its gate on vbn2 itself.
+7. **Output common mode from 0.72 V (fs_hot) to 1.29 V (ff_hot)** (func bench, out_dc_v, all
+   five corners). Cause: OUT = VDD − R_L (I_Mc + I_cm) with currents fixed by IBIAS follows VDD
+   and the sheet resistance. Fix: kg_cmrep, a replica load of 216 string units carrying half the
+   copy current and a replica sink, with an amplifier holding the replica at VDD/2 (a pair of
+   matched PMOS diodes in their own wells); the I_cm sinks share its gate. First result 21–37 mV
+   above VDD/2. Causes: the PMOS units copied the uncascoded reference diode 4 % low, and the
+   replica's I_Mc units sat at another V_DS than their diode. Fix: cascoded reference and vbn
+   branch, cascoded replica units, vbn-line NMOS at L = 8: within 13 mV of VDD/2 at every corner
+   (output_common_mode row, 0.813–0.990 V). The reference cascode closes a loop in the bias
+   (vbpc → vbn → vbpc); the start-up bench shows it starting at every corner (≤ 1.5 µs).
+   Cost: supply current 21.4 → 25.8 µA at tt (idd bench), the replica branch (about 2.2 µA),
+   its amplifier (0.5 µA), the VDD/2 divider (0.09 µA) and I_cm now at VDD/2 (2.4 µA a side, was
+   2.0); under the 30 µA limit, over the plan's 24 µA target.
+8. **M1 out of saturation at the fast-PMOS hot corners** (headroom and gain benches, fs_hot and
+   ff_hot; gain error −0.53 and −0.39 dB, THD −27 and −45 dBc). Cause: M1's drain sat at
+   V_GS(Mg), an NMOS voltage, while A follows the PMOS corner. Fixed by the folded input (§ 1):
+   gain error within −0.09 dB and THD ≤ −65 dBc at every corner now.
+9. **Loop bench: ngspice control-language traps.** `if $lp eq boost` compares vectors, not
+   strings (use `strcmp`), and `$p1.tv` reads a variable named "p1.tv" (use `{$p1}.tv`); both
+   made every probe write fail, which failed the bench, as it should.
+10. **Noise bench gave no per-device shares.** Cause: ngspice keeps device contributions only
+    with a points-per-summary argument. Fix: `noise ... dec 20 10 100k 1`; the breakdown is then
+    in the integrated plot, thermal and 1/f parts apart. The figure was also printed twice
+    (once by `print all`); the bench now prints the breakdown before the figure is made.
+11. **Gain bench probed nets of the wrong level** (`xdut.xcore.n3a`): the loop-break nets n3a and
+    cga are nets of the top `kedgegain`, not of the core.
+12. **Measurement code** (pytest cases): a wrapped code sequence was reported as "out of order"
+    with a misleading message (fixed message); a synthetic test generator switched the gain
+    before the G pins crossed VDD/2 (generator fixed, so the test checks the labelling as the
+    circuit does it).
+13. **Two `signoff sim` runs of one bench at once collide** on the run folder (the second stops
+    with an error): give each its own `--out`.
+14. **Native switch length.** nfet_03v3_nvt has model bins only for 0.5 ≤ L < 0.908 µm; the
+    planned "long" switch is therefore 1/0.9, and the off-leakage stays under 0.1 nA
+    (device facts above) without a longer device.
+15. **`make gmid` stopped in the headroom script**: ngspice writes a saved device current as
+    `i(@m...[ibd])`, not `@m...[ibd]`, so the off-leakage correction was "missing from the raw
+    file" and the script failed, as it should. It now reads the current by that name (run of
+    2026-12-23: 55 tables in 59 s, headroom facts in 9 s).
+16. **The first folded cut's noise read low for the wrong reason.** 203 µVrms at tt and 220 at
+    fs_hot (noise bench, circuit as it then was), because the degenerated Mg had cut the boost
+    loops' gain and the old 4 pF Cc left the differential loop at +12 dB crossing at ~50 kHz:
+    the loop, not the circuit, cut the noise band. With Cc resized for the bandwidth it read 251
+    and 284 µVrms; § 2 has what brought it down.
+17. **Common-mode boost loop at 15–35°** once Cc was resized (loop bench, tt). Causes and fixes
+    in § 3: Rz's zero, Mf's gate area, a common-mode lag through the vcf line.
+18. **I_f 30 % low.** I_f's units went to 8/4 while the reference diode stayed 4/2: Mg and Mc ran
+    at 1.41 µA a unit instead of 2, and OUT sat at 1.015 V at tt (output_common_mode missed).
+    Cause: same W/L, other L, other V_T. Fix: every PMOS unit on vbp is 8/4.
+19. **The kit refuses nfet_01v8 0.42/20 at ss** (BSIM4 parameter check: Pclm not positive,
+    fatal; the operating point of every ss run failed). The vcf line's resistor chain is 0.5/20.
+20. **Loop bench: T's phase at its lowest frequency.** With Mf stacked, the boost loop's DC pole
+    fell below 10 Hz and the post script refused the run (−58° at 10 Hz, "positive feedback or a
+    flipped probe"). The loop bench now sweeps from 0.1 Hz.
+21. **A bias that may not start.** The loop vbpc → vbn → vbpc has a state with no current (vbpc
+    near VDD holds every cascode off). A transient at ss_cold with a 0.5 µs step stayed in it (the
+    IBIAS pin at −19 V), and the startup bench's outputs ended 11 mV from the operating point at
+    ss_cold and sf_cold (no figure: the post script refuses that). Fix: a start-up device in
+    kg_bias (Xst pulls vbpc down until the vbn branch runs); the transients now end on the
+    operating point at all five corners, and the start-up row reads 1.3–3.5 µs.
+22. **I3 0.12 µA at the cold corners.** Four pfet 1/20 in series as I3 (for its noise) needed
+    ~1.58 V across their replica diode at ss −10 °C, which left the replica's 0.5 µA sink in
+    triode (zop probe, ss_cold and sf_cold). Fix: two in series (0.20–0.23 µA at every corner),
+    at +3 µV of noise at fs_hot.
+23. **headroom_margin 48 mV at fs_hot** after R_d was trimmed to balance M1's current with I1's
+    (a lower V_SG moves M1's lower device nearer saturation): R_r 159 → 155 kΩ (d 7 mV lower),
+    63 mV since.
+24. **Rules missed by the first cuts of the block scripts** (layout/*.py), each found by the DRC
+    of `signoff run signoff/kg_core.toml` (the kit's KLayout deck and Magic's full rules):
+    met2 and met3 enclosure of via2 (via2.4_a, m3.4) where a via sat at a line's end; a poly
+    contact too near the diffusion (licon.14) and p-implant pieces under the minimum width
+    (psdm.1) between the I1 and M1 diffusions; in kg_boost, contact spacing (ct.2) and a met3
+    line inside the MIM keep-out (capm.2b_a, and Magic's capm.11 at 1.34 µm). Fix: every rule a
+    script uses is a named constant beside its rule number (layout/mos.py, layout/passives.py),
+    implants are merged across a row, and met3 keeps 1.34 µm from every capm.
+25. **LVS opens and extra devices in the first cuts.** kg_boost's Rz–Cc node nz was open in
+    netgen's match (the first cut's wiring did not join Rz's head to Cc's top plate);
+    kg_lshift's dummy fingers were not shorted whole, so Magic extracted them as devices that
+    the schematic lacks. Fix: nz wired through; each dummy's gate and both stripes on one net,
+    which netgen then drops.
+26. **The drawn core's two sides coupled unequally** (extracted netlist, capacitances read
+    between the sides' nets): OUTP and OUTN, parallel on met4 over 49 µm 0.8 µm apart, coupled
+    4.9 fF; the x, xc and g3 verticals beside kg_lshift at a 0.8 µm pitch added 3.6 fF between
+    g3a (the boost loop's output) and xa. Fix: OUTP/OUTN 2.4 µm apart (1.9 fF), the verticals at
+    a 2.0 µm pitch (1.0 fF). The core's balance is the row core_symmetry of signoff/kg_core.toml
+    (common-mode input to differential output ≤ −40 dB; −54.6 dB at ss_cold, 100 kHz).
+27. **Schematic and layout in different model bins.** sky130's MOS models are binned by the
+    width of one finger; a schematic device of the summed width and the same device drawn as
+    narrower fingers fall in different bins. In the first full run on the extracted core MAL (one
+    device in the schematic, fingers in the layout) ran 0.85 µA and x sat ~30 mV higher than on
+    the schematic: Mcas kept 21 mV at fs_hot (headroom bench). Fix: every device of the five core blocks is written
+    in its schematic finger by finger, as drawn (one line a finger, nf = 1), so that the LVS
+    match and the simulations use the same bins.
+28. **Mcas 49.5 mV at fs_hot on the extracted core** (headroom_margin, full run, limit 50; the
+    schematic read 51.7 mV). Cause: x = V_GS(MA) at 0.405 V at fs_hot with MA 2 × 5/1. Fix: MA 3 × 5/1 at the same current (deeper in weak inversion):
+    x 0.388 V, Mcas 70 mV at fs_hot (schematic); the extracted figure is in § 1.
+29. **vbpc left the I_f sources short.** With the vbpc diode at 1/6 µm the 8/4 units under the
+    I_f cascodes kept 48–57 mV above V_DSsat at the five corners (headroom bench, first full run
+    on the extracted core; 48 mV at sf_cold and ss_cold, under the row's 50). Fix: the diode at
+    1/8 µm, vbpc lower by the extra V_SG: the sources keep 89–101 mV, the cascodes above them
+    0.3 V or more (§ 1).

@@ -1,0 +1,36 @@
+# Review table: findings R1–R10 and W1–W5
+
+The findings of the plan's design review (R1–R10) and of the review of the first landing
+(W1–W5), and what closes each. Unless another run is named, figures are from the whole
+`signoff run signoff/kedgegain.toml` of 2026-12-23 at the five locked corners, with the core
+(kg_core: the level shifter, boost, mirror, switches and string of both sides) as extracted from
+its layout (C only) and the rest (input selector, decoder, bias, output common-mode replica) on
+the schematic; the run's table marks every row "schematic" because those blocks are not drawn.
+The core's own checks are from `signoff run signoff/kg_core.toml` of the same day.
+
+| finding | shown by | figure now | status |
+|---|---|---|---|
+| R1 noise: the whole string and I1/I2 in series with the input | noise bench (`benches/noise.sp`) at +12 dB, per-device breakdown in its log; the breakdown by group in `doc/design-notes.md` § 2 (schematic runs, tt and fs_hot) | 214.1 µVrms at tt, 242.6 at fs_hot (limit 250), 195.6–242.6 over the corners; the string 79–90 µV (both sides), R_d 112–126, Mf 96–108 | met (noise row), with 3 % to spare at fs_hot; the resistors-only .noise run was not made, the string's and the loads' shares are read from the breakdown instead |
+| R2 flicker of Mg/Mc against the compensation | noise breakdown (Mg, Mc and their R_s); loop bench at every code | Mc 23–26 µV and Mg 16–18 µV (both sides, schematic); loop gain at 2 kHz at +12 dB ~42.5 dB (loop bench logs) | the flicker share is small; the ≥ 50 dB loop-gain target is not met (design notes § 3); the gain rows hold at every corner (worst −0.090 dB at fs_hot). Mg/Mc are 10/2 a unit, under R2's 300 µm², for the reason of § 3 |
+| R3 selector switches at low supply and cold | native nfet_03v3_nvt 1/0.9 (`circuit/kg_switch.spice`); headroom bench, code 0, vip 0.475 V; thd row; off-leakage in `make gmid` | switch drive 148 mV (ss_cold), 194 mV (sf_cold); THD −75.2 and −69.0 dBc there; off current ≤ 84 pA (sf 70 °C, 1/0.9) | met at the locked corners; the crossings of the ranges are in `doc/crossings.md` |
+| R4 the node-A window | headroom bench (project row headroom_margin ≥ 50 mV) and the window table in the design notes § 1; func and thd rows at sf_cold and fs_hot | least margin 57.4 mV (fs_hot, M1's lower device); 69.9 mV at sf_cold (I1); func −0.095 dB at fs_hot, THD −62.5 dBc at fs_hot (limit −55) | met at every locked corner |
+| R5 M1's bulk | M1 in its own n-well tied to A (`circuit/kg_lshift.spice`, drawn in `layout/`); gain row | gain error −0.090 to −0.022 dB over the corners | met |
+| R6 one probe per side hides the common-mode loop | loop bench: differential and common-mode probes, every code, vip 0.165/0.32/0.475 V, boost and active-cascode loops | boost loops ≥ 60.55° (ff_hot), active cascodes ≥ 79.1° | met (loop_phase_margin, cascode_phase_margin) |
+| R7 output common mode at slow, low-supply corners | func row at every corner with out_dc_v; the replica kg_cmrep and the project row output_common_mode | OUT 0.823 V (fs_hot) to 0.995 V (ff_hot); replica loop ≥ 65.1° | met (0.8–1.0 V); 5 mV from the upper end at ff_hot |
+| R8 a short but well-formed raw file | `tests/test_rawfile.py`, `tests/test_measure.py` (short file, swapped code order, NaN, truncation) | pytest passes | met |
+| R9 test-mode timing | the test-pass bench at the datasheet's TCK | — | pending: the sequencer and its bench are not built |
+| R10 offset from I1/I2 and the copies (stretch) | offset bench, 30 fixed-seed samples at tt; shares by device in the design notes § 4.1 (`make offset-shares`, schematic) | σ 8.06 mV at +12 dB (stretch limit 5); Mf and the M1 pair each about a third of the variance | unmet stretch row, in `signoff/pending`; gates nothing |
+| W1 M1's intrinsic gain, not saturation | M1 as a self-cascode (10/4 over 30/1.5, drawn as 2 × 5/4 over 6 × 5/1.5) under a folded input; headroom bench prints the pair's g_m/g_ds at both input ends | g_m/g_ds at vip 0.165 V: 55 (fs_hot) to 436 (sf_cold); at 0.475 V 433–504; gain error −0.090 dB, THD −62.5 dBc at fs_hot | gain and THD rows met; the g_m/g_ds of ≥ 200 that R5 names is not reached at fs_hot and ff_hot (55, 244 at ff_hot), where the boost loop carries the rest |
+| W2 I2 near triode under n3 | I2 removed: R_d to VSS under the folded input (`circuit/kg_boost.spice`); Mg/Mc source-degenerated, n3 ~ 0.6 V | n3 0.60–0.70 V at 2 µA over the eleven lines (`make gmid`); the floor under n3 is now Mg/Mc and R_s, not a sink | closed by the change of circuit; the gain error at ff_hot is −0.085 dB (was −0.39) |
+| W3 the benches never reach the input common-mode range | gain and THD benches also at input common mode 0.29 and 0.35 V (project rows gain_error_cm, thd_cm) | gain error −0.095 dB worst (fs_hot, vcm 0.29); THD −57.7 dBc worst (fs_hot, vcm 0.29) | met |
+| W4 noise paths misread or missing | the budget with the outer-section term (design notes § 2: transimpedance ≈ 0.88 MΩ at tt, 1.02 MΩ at fs_hot); a cited Hooge estimate of the poly resistors' 1/f noise (§ 2.1), kept out of the signed figure | 0.2–7 µVrms of resistor 1/f at tt against 214 µVrms | done as asked; the estimate is a bound, not a simulation |
+| W5 a second floor under fb | MA as 3 × nfet_01v8_lvt 5/1 at ~0.7 µA; headroom bench prints Mcas and x | x 0.334–0.450 V; Mcas margin 68 mV at fs_hot (least), 174–488 mV elsewhere | met with margin; x stays above W5's 0.15–0.2 V, which would need a level shift that the window at sf_cold has no room for |
+
+Further checks made with the drawn core:
+
+| check | shown by | figure | status |
+|---|---|---|---|
+| crossings of the ranges not held by the locked corners | `make crossings` (not part of CI; 63 runs on the extracted core), `doc/crossings.md` | every binding row met at all seven crossings; least headroom 62.3 mV, least bandwidth 157.2 kHz, most noise 238.1 µVrms, least loop margin 60.8°, worst THD −68.5 dBc, OUT up to 0.998 V (ff 70 °C with res high) | met; the supply current, bound at 1.8 V typical, reads 35.7 µA at ff −10 °C 1.98 V res low, in `signoff/pending` as a seen item |
+| kg_core drawn: DRC, LVS (netgen), extraction | `signoff run signoff/kg_core.toml` | DRC clean, LVS match, area 29 919 µm² | met |
+| the two sides' symmetry on the extracted core | project row core_symmetry (kg_core.toml) | −54.6 dB worst (ss_cold) | met |
+| planted faults | `tests/faults/`: vcf_replica_size (the circuit), swap_tap_straps (the layout) | both caught by signoff's fault runs | met |
