@@ -2,7 +2,8 @@
 #   make          the main job: signoff run on every configuration in signoff/, then the results
 #   make check    the tests (pytest), the main job, then the open items (signoff/pending)
 #   make gmid     gm/ID tables and the headroom device facts into build/gmid/ (not in CI)
-#   make degen    regenerates circuit/kg_degen.spice and circuit/kg_cmrep.spice from their generators
+#   make degen    regenerates circuit/kg_degen.spice, kg_cmrep.spice and kg_seq.spice (the
+#                 sequencer synthesised by rtl/synth_seq.py) from their generators
 #   make layout   draws the core (layout/kg_core.py) into build/layout/kg_core.gds
 #   make layout-png  renders the drawn core into doc/kg_core.png (layout/render.py, KLayout)
 #   make readme   copies the last runs' results tables (build/signoff/kedgegain and kg_core) into README.md
@@ -10,12 +11,15 @@
 #                 not in CI) into build/crossings/, and doc/crossings.md
 #   make offset-shares  the offset bench at tt (30 samples), then the offset's shares per device
 #                 group (kedgegain/offset_shares.py, not in CI) into build/offset_shares.md
+#   make mc       the model's long Monte Carlo at each corner (kedgegain/montecarlo.py, not in CI)
+#                 into doc/montecarlo.md
+#   make datasheet  doc/datasheet.md and its plots from the last runs (kedgegain/datasheet.py)
 # signoff's last line decides: only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff check test gmid degen generated layout layout-png readme crossings offset-shares clean
+.PHONY: all signoff check test gmid degen generated layout layout-png readme datasheet mc crossings offset-shares clean
 
 all: signoff
 
@@ -39,6 +43,9 @@ generated:
 	  cmp build/kg_$$g.spice circuit/kg_$$g.spice || \
 	    { echo "circuit/kg_$$g.spice differs from circuit/gen_kg_$$g.py's output: make degen" >&2; exit 1; }; \
 	done
+	@$(PYTHON) rtl/synth_seq.py -o build/kg_seq.spice
+	@cmp build/kg_seq.spice circuit/kg_seq.spice || \
+	  { echo "circuit/kg_seq.spice differs from rtl/synth_seq.py's output: make degen" >&2; exit 1; }
 
 layout:
 	$(PYTHON) layout/kg_core.py
@@ -57,12 +64,28 @@ gmid:
 degen:
 	$(PYTHON) circuit/gen_kg_degen.py
 	$(PYTHON) circuit/gen_kg_cmrep.py
+	$(PYTHON) rtl/synth_seq.py -o circuit/kg_seq.spice
 
 readme:
 	$(PYTHON) -m kedgegain.results
 
+datasheet:
+	$(PYTHON) -m kedgegain.datasheet
+
 crossings:
 	$(PYTHON) crossings/run.py
+
+# The model bench at each corner (its parameters), the 30-sample step run at tt (about 30 min),
+# then 10 000 model samples a corner (fixed seed) into doc/montecarlo.md.
+mc:
+	@mkdir -p build/mc
+	@for c in tt ss_cold sf_cold fs_hot ff_hot; do \
+	  signoff sim signoff/kedgegain.toml model --corner $$c -j 1 --out build/mc/model_$$c \
+	    || echo "model bench failed at $$c (listed in doc/montecarlo.md)"; \
+	done
+	signoff sim signoff/kedgegain.toml step --corner tt -j 2 --out build/mc/step
+	$(PYTHON) -m kedgegain.montecarlo --runs $(foreach c,tt ss_cold sf_cold fs_hot ff_hot,build/mc/model_$(c)) \
+	  --step-run build/mc/step --samples 10000 --seed 1 --kit-seeds 300 --work build/mc/draws --out doc/montecarlo.md
 
 offset-shares:
 	signoff sim signoff/kedgegain.toml offset --corner tt --samples 30 -j 2 --out build/offset_shares/bench

@@ -10,8 +10,17 @@ XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
 Vinp inp_s 0 dc 0.32 ac 1
 Vinn inn_s 0 dc 0.32
 .control
+* the row's run: +12 dB (code 7), bw.raw, which kedgegain.post bw reads
 ac dec 40 100 100meg
 let hd = (v(outp)-v(outn))/(v(inp)-v(inn))
 write bw.raw hd
+* the other codes' responses, bw_<code>.raw, for the datasheet's curves only (no figure)
+foreach c 0 1 2 3 4 5 6
+  alterparam code=$c
+  reset
+  ac dec 20 100 100meg
+  let hd = (v(outp)-v(outn))/(v(inp)-v(inn))
+  write bw_{$c}.raw hd
+end
 .endc
 .end

@@ -13,6 +13,9 @@ Vinp inp_s 0 dc 0.32 ac 1
 Vinn inn_s 0 dc 0.32
 .control
 noise v(outp,outn) vinp dec 20 10 100k 1
+* the output density, noise_density.raw, for the datasheet's curve (the figure is below)
+setplot noise1
+write noise_density.raw onoise_spectrum
 setplot noise2
 echo "per-device integrated output noise, V rms (10 Hz to 100 kHz):"
 print all

@@ -64,7 +64,6 @@ SEED = 1                             # ngspice's seed for (b): SEED + n in the n
 CHUNK = 1                            # classes a deck in (b): 49 in one deck ran 4.6 min
 OP_TOL = (0.05, 0.05, 0.05)          # same class: |I_D| within 5 %, V_DS and V_SB within 50 mV
 I_OFF = 10e-9                        # A: below this a device "carries no current"
-RUN_TIMEOUT = 1800.0                 # s, one ngspice run (a hang guard; running over is a failure)
 
 # Device groups, by the leaf cell and the instance name (without the side letter).
 # (cell, regex on the instance name) -> group; the first match wins.
@@ -465,11 +464,8 @@ def run_ngspice(deck):
     """Run one deck in batch mode (no .spiceinit) beside its files; keep its log and return it;
     raise on a non-zero exit or an error in the log (raw files are read by the caller)."""
     deck = pathlib.Path(deck)
-    try:
-        proc = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=deck.parent,
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise gmid.SimulationError(f"{deck}: ngspice ran over {RUN_TIMEOUT:.0f} s") from None
+    proc = subprocess.run(["ngspice", "-b", "-n", deck.name],
+        cwd=deck.parent, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     deck.with_suffix(".log").write_text(log)
     bad = gmid._FAILURE.search(log)

@@ -8,6 +8,8 @@
     python3 -m kedgegain.post loop --levels 0.165 0.32 0.475 [--codes 0 .. 7] [--rep-levels L ..]
                                    [--t2k]
     python3 -m kedgegain.post startup --ramp 10e-6 --tstop 300e-6 [--tol 0.01]
+    python3 -m kedgegain.post testpass RAW --f0 2000 --tstop T --vin-amp A --vdd V --tck P
+                                   --settle S [--settle-tol 1e-3]
 
 Each figure is printed as 'name = number' (plain decimal, no unit), one a line; lines that start
 with '#' are readable notes, not figures. Any error (unreadable or short raw file, missing node,
@@ -52,6 +54,25 @@ startup: startup_op.raw (operating point: v(outp) v(outn), the intended values) 
       - --ramp, in us, floored at 0. An output outside its band at the end of the record is an
       error (the bias settled in a wrong state). A note line gives the final values against
       the intended ones.
+testpass: one transient in test mode: the sequencer's netlist drives TSEL and the G pins, the
+      tone is on TIN. TSEL (threshold vdd/2) must be low at the record's start and, once it
+      rises, stay high to the end: the pass starts there. From that point the G pins must
+      step through codes 0..7 (measure.code_windows), each window one TCK period (--tck,
+      within 1 %), and STROBE must be high in code 0's window and low in the others' (away
+      from the edges by --settle). In each window the first --settle seconds are the code step's settling;
+      over the whole periods of the tone in the rest (the last N = floor((window - settle)
+      f0) periods before the next step),
+          gain_db(c) = 20 log10( A_out / A_in ),  A = fundamental amplitude of
+                       v(outp) - v(outn) and v(tin) - v(inn),
+      and  gain_err_db = gain_db(c) - (-2 + 2c)  is printed for c = 0..7. The input
+      amplitude and the output's phase are checked as in func. Settling, measured and
+      checked: a least-squares fit of DC and harmonics 1..--nharm of f0 over those periods,
+      extended back to the window's start; the code step has settled at the first time point
+      after the last one where |v_out - fit| exceeds --settle-tol times the fitted
+      fundamental amplitude. A note line gives it for each code; a settling time longer than
+      --settle, or an output still outside the band at the period's end, is an error (the
+      reading would include it). The reading and the fit leave out the window's stop, the
+      first time point of the next code.
 """
 
 from __future__ import annotations
@@ -151,6 +172,22 @@ def _transients(path: str, tstop: float) -> list[rawfile.Plot]:
     return plots
 
 
+def _tone_gain_db(code, t, vin, vout, f0, vin_amp) -> float:
+    """One code window's gain, 20 log10(A_out / A_in) of the tone's fundamental; the input's
+    amplitude must be within VIN_TOLERANCE of vin_amp and the output in phase with it."""
+    p_in = measure.tone_phasor(t, vin, f0)
+    p_out = measure.tone_phasor(t, vout, f0)
+    a_in, a_out = abs(p_in), abs(p_out)
+    if abs(a_in - vin_amp) > VIN_TOLERANCE * vin_amp:
+        raise measure.MeasureError(
+            f"code {code}: input amplitude {a_in:.6g} V differs from --vin-amp "
+            f"{vin_amp:.6g} V by more than {VIN_TOLERANCE:.0%}")
+    if a_out == 0 or (p_out / p_in).real <= 0:
+        raise measure.MeasureError(f"code {code}: the output is not in phase with the "
+                                   f"input (outputs swapped, or no output)")
+    return 20.0 * math.log10(a_out / a_in)
+
+
 def _after(t: np.ndarray, start: float, stop: float, skip: float):
     """Index range of the part of [start, stop] after its first `skip` fraction."""
     t_from = start + skip * (stop - start)
@@ -194,17 +231,8 @@ def cmd_func(args, out: list[str]) -> None:
     gains = []
     for w in windows:
         i0, i1 = _after(t, w.start, w.stop, args.skip)
-        p_in = measure.tone_phasor(t[i0:i1], vin[i0:i1], args.f0)
-        p_out = measure.tone_phasor(t[i0:i1], vout[i0:i1], args.f0)
-        a_in, a_out = abs(p_in), abs(p_out)
-        if abs(a_in - args.vin_amp) > VIN_TOLERANCE * args.vin_amp:
-            raise measure.MeasureError(
-                f"code {w.code}: input amplitude {a_in:.6g} V differs from --vin-amp "
-                f"{args.vin_amp:.6g} V by more than {VIN_TOLERANCE:.0%}")
-        if a_out == 0 or (p_out / p_in).real <= 0:
-            raise measure.MeasureError(f"code {w.code}: the output is not in phase with the "
-                                       f"input (outputs swapped, or no output)")
-        gains.append(20.0 * math.log10(a_out / a_in))
+        gains.append(_tone_gain_db(w.code, t[i0:i1], vin[i0:i1], vout[i0:i1], args.f0,
+                                   args.vin_amp))
     for err in measure.gain_errors(gains):
         _emit(out, "gain_err_db", float(err))
     vcm = measure._array("output common mode", vcm)
@@ -290,6 +318,115 @@ def cmd_startup(args, out: list[str]) -> None:
     _emit(out, "t_on_us", max(t_on, 0.0) * 1e6)
 
 
+TCK_TOLERANCE = 0.01       # relative; each code window of `testpass` lasts one TCK period
+
+
+def _settling(t: np.ndarray, v: np.ndarray, t_start: float, t_fit: float, f0: float,
+              nharm: int, tol: float) -> tuple[float, float]:
+    """Settling of one code step: (time from t_start, fitted fundamental amplitude).
+
+    v is fitted over t >= t_fit by least squares to  a0 + sum_{k=1..nharm} (a_k cos + b_k sin)
+    (2 pi k f0 t); the fit is extended back over t >= t_start. Settled: the first time point
+    after the last one where |v - fit| > tol * sqrt(a_1^2 + b_1^2); t_start if none; infinite
+    if v is outside that band at its last point.
+    """
+    w = t >= t_start
+    tw, vw = t[w], v[w]
+
+    def basis(x):
+        cols = [np.ones_like(x)]
+        for k in range(1, nharm + 1):
+            cols += [np.cos(2 * np.pi * k * f0 * x), np.sin(2 * np.pi * k * f0 * x)]
+        return np.column_stack(cols)
+
+    fit = tw >= t_fit
+    if int(np.count_nonzero(fit)) < 4 * (2 * nharm + 1):
+        raise measure.MeasureError(f"too few time points ({int(np.count_nonzero(fit))}) to fit "
+                                   f"{nharm} harmonics of the tone")
+    coef, *_ = np.linalg.lstsq(basis(tw[fit]), vw[fit], rcond=None)
+    amp = float(math.hypot(coef[1], coef[2]))
+    if not amp > 0:
+        raise measure.MeasureError("no tone at the output")
+    over = np.flatnonzero(np.abs(vw - basis(tw) @ coef) > tol * amp)
+    if over.size == 0:
+        return 0.0, amp
+    i = int(over[-1])
+    if i == len(tw) - 1:
+        return math.inf, amp                 # still outside the band at the window's end
+    return float(tw[i + 1] - t_start), amp
+
+
+def cmd_testpass(args, out: list[str]) -> None:
+    for name in ("tck", "settle", "settle_tol"):
+        measure._scalar(name, getattr(args, name))
+    if args.nharm < 1:
+        raise measure.MeasureError(f"--nharm must be at least 1, got {args.nharm}")
+    plots = _transients(args.raw, args.tstop)
+    if len(plots) != 1:
+        raise rawfile.RawFileError(f"{args.raw}: expected one transient, found {len(plots)}")
+    plot = plots[0]
+    t = measure._array("time", np.real(plot["time"]))
+    half = args.vdd / 2.0
+    tsel = measure._array("tsel", _node(plot, args.tsel_node))
+    strobe = measure._array("strobe", _node(plot, args.strobe_node))
+    high = np.flatnonzero(tsel > half)
+    if tsel[0] > half:
+        raise measure.MeasureError("TSEL is high at the record's start: no normal mode before "
+                                   "the pass")
+    if high.size == 0:
+        raise measure.MeasureError("TSEL never rises: no test pass in the record")
+    i0 = int(high[0])
+    if not np.all(tsel[i0:] > half):
+        raise measure.MeasureError(f"TSEL falls during the pass (it rose at {t[i0]:.6g} s)")
+    _note(out, f"pass starts at {t[i0] * 1e3:.6g} ms (TSEL rises)")
+    tp = t[i0:]
+    g = {f"g{b}": _node(plot, n)[i0:] for b, n in zip((2, 1, 0), args.g_nodes)}
+    vin = _signal(plot, args.in_nodes)[i0:]
+    vout = _signal(plot, args.out_nodes)[i0:]
+    strobe = strobe[i0:]
+    min_window = args.settle + MIN_PERIODS / args.f0
+    windows = measure.code_windows(tp, g, args.vdd, expected=range(8), min_window=min_window)
+    gains = []
+    for w in windows:
+        if abs(w.duration - args.tck) > TCK_TOLERANCE * args.tck:
+            raise measure.MeasureError(
+                f"code {w.code} lasts {w.duration:.6g} s, not one TCK period ({args.tck:.6g} s)")
+        # the reading: from the end of the skip up to the window's stop, which is the first
+        # time point of the next code and is left out
+        i0w = int(np.searchsorted(tp, w.start + args.settle, side="left"))
+        i1w = int(np.searchsorted(tp, w.stop, side="left"))
+        # STROBE away from both edges of the period (it moves with G at each edge)
+        s_read = strobe[i0w:int(np.searchsorted(tp, w.stop - args.settle, side="left"))]
+        if w.code == 0 and not np.all(s_read > half):
+            raise measure.MeasureError("STROBE is not high through code 0's period")
+        if w.code != 0 and not np.all(s_read < half):
+            raise measure.MeasureError(f"STROBE is high in code {w.code}'s period")
+        gain_db = _tone_gain_db(w.code, tp[i0w:i1w], vin[i0w:i1w], vout[i0w:i1w], args.f0,
+                                args.vin_amp)
+        # the periods tone_phasor read: the last whole ones before the window's end
+        span = float(tp[i1w - 1] - tp[i0w])
+        n = int(math.floor(span * args.f0 * (1.0 + 1e-9)))
+        t_fit = float(tp[i1w - 1]) - n / args.f0
+        sel = slice(0, i1w)
+        t_set, _ = _settling(tp[sel], vout[sel], w.start, t_fit, args.f0, args.nharm,
+                             args.settle_tol)
+        if math.isinf(t_set):
+            raise measure.MeasureError(
+                f"code {w.code}: the step does not settle to {args.settle_tol:.2%} of the tone "
+                f"within its period: the reading after the {args.settle * 1e6:.3g} us skipped "
+                f"holds the settling")
+        _note(out, f"code {w.code}: {w.duration * 1e3:.6g} ms from {w.start * 1e3:.6g} ms; "
+                   f"settles to {args.settle_tol:.2%} of the tone in {t_set * 1e6:.3g} us "
+                   f"(skipped {args.settle * 1e6:.3g} us); {n} periods read")
+        if t_set > args.settle:
+            raise measure.MeasureError(
+                f"code {w.code}: the step settles in {t_set * 1e6:.3g} us, after the "
+                f"{args.settle * 1e6:.3g} us skipped before the reading")
+        gains.append(gain_db)
+    for err in measure.gain_errors(gains):
+        _emit(out, "gain_err_db", float(err))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m kedgegain.post", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -340,6 +477,25 @@ def main(argv=None) -> int:
     p.add_argument("--tol", type=float, default=0.01,
                    help="band around each intended output, V (default 0.01)")
     p.set_defaults(run=cmd_startup)
+    p = sub.add_parser("testpass", help="gain error of codes 0..7 in one test-mode pass")
+    p.add_argument("raw", help="raw file written by the bench")
+    p.add_argument("--f0", type=float, required=True, help="tone frequency, Hz")
+    p.add_argument("--tstop", type=float, required=True, help="transient stop time, s")
+    p.add_argument("--vin-amp", type=float, required=True, help="input tone amplitude, V peak")
+    p.add_argument("--vdd", type=float, required=True, help="supply, V (pin threshold vdd/2)")
+    p.add_argument("--tck", type=float, required=True, help="TCK period, s")
+    p.add_argument("--settle", type=float, required=True,
+                   help="time skipped after each code step before the reading, s")
+    p.add_argument("--settle-tol", type=float, default=1e-3,
+                   help="settling band, a fraction of the tone's amplitude (default 1e-3)")
+    p.add_argument("--nharm", type=int, default=9,
+                   help="harmonics of f0 in the settling fit (default 9)")
+    p.add_argument("--g-nodes", nargs=3, default=["g2", "g1", "g0"])
+    p.add_argument("--in-nodes", nargs="+", default=["tin", "inn"])
+    p.add_argument("--out-nodes", nargs=2, default=["outp", "outn"])
+    p.add_argument("--tsel-node", default="tsel")
+    p.add_argument("--strobe-node", default="strobe")
+    p.set_defaults(run=cmd_testpass)
     args = ap.parse_args(argv)
     try:
         for name in ("f0", "tstop", "vin_amp", "vdd", "tol"):

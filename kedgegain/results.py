@@ -49,12 +49,27 @@ def netlists(run: Path) -> tuple[list[str], list[str]]:
     return extr, schem
 
 
-def describe(extracted: list[str], schematic: list[str]) -> str:
+def blocks_of(cell: str, circuit: Path = Path("circuit")) -> set[str]:
+    """The project's subcircuits that circuit/CELL.spice instantiates (its X lines' last word)."""
+    path = circuit / f"{cell}.spice"
+    if not path.exists():
+        return set()
+    return {ln.split()[-1] for ln in path.read_text().splitlines()
+            if ln[:1] in "Xx" and len(ln.split()) > 1 and not ln.split()[-1].startswith("sky130")}
+
+
+def describe(extracted: list[str], schematic: list[str], circuit: Path = Path("circuit")) -> str:
+    inside = set().union(*(blocks_of(c, circuit) for c in extracted)) if extracted else set()
+    own = [s for s in schematic if s not in inside]
+    parts_of = [s for s in schematic if s in inside]
     parts = []
     if extracted:
         parts.append(f"extracted from the drawn layout (capacitance only): {', '.join(extracted)}")
-    if schematic:
-        parts.append(f"schematic: {', '.join(schematic)}")
+    if own:
+        parts.append(f"schematic: {', '.join(own)}")
+    if parts_of:
+        parts.append(f"also as schematics, for benches that simulate them as blocks of their own "
+                     f"(inside the circuit they are extracted): {', '.join(parts_of)}")
     return "; ".join(parts) if parts else "no netlist recorded in the run folder"
 
 

@@ -1,0 +1,655 @@
+"""Write doc/datasheet.md and its plots from the runs that made the figures.
+
+    python3 -m kedgegain.datasheet [--run build/signoff/kedgegain] [--core build/signoff/kg_core]
+                                   [--montecarlo doc/montecarlo.md] [--crossings doc/crossings.md]
+                                   [--out doc/datasheet.md] [--date D]
+
+Reads, and nothing else:
+- RUN/spec/values.csv, the figures of `signoff run signoff/kedgegain.toml`, and each bench's
+  own run folder RUN/spec/BENCH/CORNER/ (post.log for the per-code figures; bw_<c>.raw and
+  bw.raw for the AC responses; noise_density.raw for the noise density; the test-pass raw file
+  for the timing diagram), and RUN/netlists/ for which blocks were extracted;
+- CORE/spec/values.csv, the drawn core's area (`signoff run signoff/kg_core.toml`);
+- doc/montecarlo.md (written by `make mc`) for the model's Monte Carlo spread, and
+  doc/crossings.md (written by `make crossings`) for the supply current at the crossings;
+- the circuit netlists (circuit/*.spice), for the area estimate of the blocks not drawn.
+
+Every figure names its run and says whether it comes from the extracted core, the schematic or
+the model. A missing run folder, table, figure or raw file stops the script with an error: the
+datasheet is then left as it was. The plots are written beside the datasheet (doc/ds_*.png).
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from kedgegain import rawfile, results
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "sf_cold", "fs_hot", "ff_hot"]
+CORNER_TEXT = {
+    "tt": "tt, 1.8 V, 27 °C",
+    "ss_cold": "ss, 1.62 V, −10 °C, res/cap high",
+    "sf_cold": "sf, 1.62 V, −10 °C, res/cap high",
+    "fs_hot": "fs, 1.62 V, 70 °C, res/cap high",
+    "ff_hot": "ff, 1.98 V, 70 °C, res/cap low",
+}
+THD_CODES = [(0, 0.25), (4, 0.25), (7, 0.125)]   # benches/thd.sp: codes and Vpp, in its order
+DRAWN = ["kg_lshift", "kg_boost", "kg_switch", "kg_degen", "kg_mirror"]
+NOT_DRAWN = ["kg_insel", "kg_dec", "kg_bias", "kg_cmrep"]
+
+
+class DatasheetError(RuntimeError):
+    """A run, table, figure or file that the datasheet needs is missing or unreadable."""
+
+
+# ---- reading the runs ------------------------------------------------------------------------
+
+def values(run: Path) -> dict[str, list[tuple[str, float]]]:
+    """RUN/spec/values.csv as {row: [(where, value), ...]} in file order."""
+    path = run / "spec" / "values.csv"
+    try:
+        rows = list(csv.DictReader(path.open()))
+    except OSError as exc:
+        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
+    out: dict[str, list[tuple[str, float]]] = defaultdict(list)
+    for r in rows:
+        if r.get("value", "") == "":
+            continue
+        try:
+            out[r["row"]].append((r["where"], float(r["value"])))
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: unreadable line {r}") from None
+    return out
+
+
+def need(vals, row: str) -> list[tuple[str, float]]:
+    if not vals.get(row):
+        raise DatasheetError(f"no figure of row {row} in the run")
+    return vals[row]
+
+
+def post_figures(run: Path, bench: str, corner: str, name: str) -> list[float]:
+    """The values printed as 'name = x' by a bench's post script, in order."""
+    path = run / "spec" / bench / corner / "post.log"
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
+    vals = [float(m.group(1)) for m in re.finditer(rf"^{name} = (\S+)$", text, re.M)]
+    if not vals:
+        raise DatasheetError(f"{path}: no '{name} =' line")
+    return vals
+
+
+def gains_by_code(run: Path, corner: str) -> dict[int, float]:
+    """Each code's gain (dB) from the gain bench's post log; the code is read from the gain's
+    nearest nominal value (-2 + 2 code), and each code must appear once."""
+    out = {}
+    for g in post_figures(run, "gain", corner, "gain_db"):
+        c = int(round((g + 2.0) / 2.0))
+        if c in out or not 0 <= c <= 7 or abs(g - (-2 + 2 * c)) > 0.5:
+            raise DatasheetError(f"gain run at {corner}: gain {g} dB does not name one code")
+        out[c] = g
+    if sorted(out) != list(range(8)):
+        raise DatasheetError(f"gain run at {corner}: codes {sorted(out)}")
+    return out
+
+
+def netlist_kinds(run: Path) -> tuple[list[str], list[str]]:
+    files = sorted(p.name for p in (run / "netlists").glob("*.spice"))
+    schem = [f[:-len(".schematic.spice")] for f in files if f.endswith(".schematic.spice")]
+    extr = [f[:-len(".spice")] for f in files if not f.endswith(".schematic.spice")]
+    if not files:
+        raise DatasheetError(f"{run}/netlists: no netlist recorded")
+    return extr, schem
+
+
+def raw_plot(path: Path):
+    try:
+        plots = rawfile.read(path)
+    except (OSError, rawfile.RawFileError) as exc:
+        raise DatasheetError(f"{path}: {exc}") from None
+    if not plots:
+        raise DatasheetError(f"{path}: no plot")
+    return plots[0]
+
+
+def ac_response(run: Path, corner: str, code: int):
+    name = "bw.raw" if code == 7 else f"bw_{code}.raw"
+    p = raw_plot(run / "spec" / "bw" / corner / name)
+    f = np.real(p[p.scale])
+    h = np.asarray(p["hd"])
+    return f, 20 * np.log10(np.abs(h))
+
+
+def noise_density(run: Path, corner: str):
+    p = raw_plot(run / "spec" / "noise" / corner / "noise_density.raw")
+    return np.real(p[p.scale]), np.real(np.asarray(p["onoise_spectrum"]))
+
+
+def montecarlo_codes(path: Path) -> dict[str, dict[int, tuple[float, float, float, float]]]:
+    """doc/montecarlo.md's table of each code's gain error: {corner: {code: (mean, sigma, low,
+    high)}}, from cells 'mean / sigma / low..high' under the columns 'code 0' .. 'code 7'."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
+    out: dict[str, dict[int, tuple[float, float, float, float]]] = {}
+    head = None
+    for ln in lines:
+        if not ln.startswith("|"):
+            head = None
+            continue
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if head is None:
+            if "code 0" in cells:
+                head = cells
+            continue
+        if set("".join(cells)) <= set("-: "):
+            continue
+        row = {}
+        for h, c in zip(head, cells):
+            m = re.fullmatch(r"code (\d)", h)
+            if not m:
+                continue
+            v = re.fullmatch(r"([+-]?[\d.]+) / ([\d.]+) / ([+-]?[\d.]+)\.\.([+-]?[\d.]+)", c)
+            if not v:
+                raise DatasheetError(f"{path}: unreadable cell '{c}'")
+            row[int(m.group(1))] = tuple(float(x) for x in v.groups())
+        if row:
+            out[cells[0]] = row
+        if out and len(out) == len(CORNERS):
+            break
+    if sorted(out) != sorted(CORNERS) or any(sorted(r) != list(range(8)) for r in out.values()):
+        raise DatasheetError(f"{path}: no per-code table for every corner")
+    return out
+
+
+def crossing_worst(path: Path, row: str) -> tuple[float, str]:
+    """The worst figure of a row over the crossings in doc/crossings.md, with its crossing."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
+    best = None
+    section = None
+    for ln in text.splitlines():
+        if ln.startswith("## ") and ":" in ln:
+            section = ln[3:].split(":")[0]
+        m = re.match(rf"^\| {row}( \(.*?\))? \| [^|]+ \| [^|]+ \| (\S+) \|", ln)
+        if m and section:
+            v = float(m.group(2))
+            if best is None or v > best[0]:
+                best = (v, section)
+    if best is None:
+        raise DatasheetError(f"{path}: no '{row}' line")
+    return best
+
+
+# ---- the area estimate of the blocks not drawn -------------------------------------------------
+
+_DEV = re.compile(r"^X\S+\s.*?sky130_fd_pr__(\S+)\s(.*)$", re.I)
+
+
+def device_area(cell: str) -> float:
+    """Sum of the gate areas (W L) of the MOS devices and of the bodies (w l) of the resistors
+    and MIM capacitors of one leaf netlist, in um2; subcircuits of the project are not followed."""
+    text = (ROOT / "circuit" / f"{cell}.spice").read_text()
+    total = 0.0
+    for ln in text.splitlines():
+        m = _DEV.match(ln.strip())
+        if not m:
+            continue
+        p = dict((k.lower(), v) for k, v in re.findall(r"(\w+)=([\d.eE+-]+)", m.group(2)))
+        if "w" in p and "l" in p:
+            total += float(p["w"]) * float(p["l"]) * float(p.get("mult", 1))
+        elif "l" in p and m.group(1).startswith("res_"):
+            width = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69,
+                     "res_high_po_1p41": 1.41}.get(m.group(1).split()[0], 0.35)
+            total += width * float(p["l"])
+    return total
+
+
+def mos_count(cell: str) -> int:
+    text = (ROOT / "circuit" / f"{cell}.spice").read_text()
+    return sum(1 for ln in text.splitlines()
+               if ln[:1] in "Xx" and re.search(r"sky130_fd_pr__[np]fet", ln))
+
+
+# ---- plots -------------------------------------------------------------------------------------
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 100})
+    return plt
+
+
+def plot_gain(path: Path, gains: dict[str, dict[int, float]]):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.0, 2.8))
+    for corner, g in gains.items():
+        ax.plot(range(8), [g[c] - (-2 + 2 * c) for c in range(8)], "o-", ms=3, label=corner)
+    ax.axhline(0.3, color="k", lw=0.6, ls="--")
+    ax.axhline(-0.3, color="k", lw=0.6, ls="--")
+    ax.set_xlabel("code")
+    ax.set_ylabel("gain error at 2 kHz (dB)")
+    ax.set_ylim(-0.35, 0.35)
+    ax.grid(alpha=0.3)
+    ax.legend(ncol=5, fontsize=6, loc="upper center")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_ac(path: Path, curves: dict[int, tuple[np.ndarray, np.ndarray]]):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.0, 2.8))
+    for code, (f, db) in sorted(curves.items()):
+        ax.semilogx(f, db, lw=1, label=f"code {code}")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("OUTP − OUTN over INP − INN (dB)")
+    ax.set_xlim(100, 1e7)
+    ax.set_ylim(-30, 16)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(ncol=4, fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_noise(path: Path, curves: dict[str, tuple[np.ndarray, np.ndarray]]):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.0, 2.8))
+    for corner, (f, v) in curves.items():
+        ax.loglog(f, v * 1e9, lw=1, label=corner)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise (nV/√Hz), +12 dB")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_thd(path: Path, thd: dict[str, list[float]]):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(5.0, 2.6))
+    x = np.arange(len(THD_CODES))
+    w = 0.8 / max(1, len(thd))
+    for i, (corner, vals) in enumerate(thd.items()):
+        ax.bar(x + (i - (len(thd) - 1) / 2) * w, vals, w, label=corner)
+    ax.axhline(-55, color="k", lw=0.6, ls="--")
+    ax.set_xticks(x, [f"code {c}, {a} Vpp" for c, a in THD_CODES])
+    ax.set_ylabel("THD at 2 kHz (dBc)")
+    ax.set_ylim(-95, -40)
+    ax.invert_yaxis()
+    ax.grid(alpha=0.3, axis="y")
+    ax.legend(ncol=5, fontsize=6, loc="lower center")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_timing(path: Path, t, traces: dict[str, np.ndarray], vdd: float):
+    """A timing diagram: each logic trace as a 0/1 strip, G as its code value."""
+    plt = _plt()
+    names = list(traces)
+    fig, axes = plt.subplots(len(names), 1, sharex=True, figsize=(5.0, 0.45 * len(names) + 0.8))
+    for ax, name in zip(axes, names):
+        y = traces[name]
+        ax.plot(t * 1e3, y, lw=0.9, drawstyle="steps-post")
+        ax.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=7)
+        ax.set_yticks([0, 7] if name == "G" else [])
+        for s in ("top", "right", "left"):
+            ax.spines[s].set_visible(False)
+    axes[-1].set_xlabel("time (ms)")
+    fig.tight_layout(h_pad=0.1)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+# ---- the datasheet -----------------------------------------------------------------------------
+
+def fmt(x: float, nd: int = 3) -> str:
+    if x == 0:
+        return "0"
+    return f"{x:.{nd}g}" if abs(x) >= 1e-3 else f"{x:.2e}"
+
+
+def per_corner(vals, row: str) -> dict[str, list[float]]:
+    out: dict[str, list[float]] = defaultdict(list)
+    for where, v in need(vals, row):
+        out[where.split()[0]].append(v)
+    return out
+
+
+def command_notes(run: Path, bench: str, corner: str = "tt") -> list[str]:
+    path = run / "spec" / bench / corner / "command.log"
+    try:
+        return [ln[2:].strip() for ln in path.read_text().splitlines() if ln.startswith("# ")]
+    except OSError as exc:
+        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
+
+
+def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str) -> str:
+    vals = values(run)
+    cvals = values(core)
+    extr, schem = netlist_kinds(run)
+    where_x = results.describe(extr, schem, ROOT / "circuit")
+    runname = f"`signoff run signoff/kedgegain.toml` of {date}"
+    X = f"[extracted core; {run.name} run]"
+    doc = out.parent
+    L: list[str] = []
+    add = L.append
+
+    add("# kedgegain — datasheet")
+    add("")
+    add(f"Generated by `python3 -m kedgegain.datasheet` (kedgegain/datasheet.py, `make datasheet`) "
+        f"from {runname} (folder {run}), `signoff run signoff/kg_core.toml` (folder {core}), "
+        f"{mc} and {crossings}; do not edit. Figures marked *extracted core* are from transistor "
+        f"netlists with the drawn core extracted (netlists: {where_x}); *schematic* marks a figure from "
+        f"netlists with no drawn block in it; *model* marks kedgegain/model.py. Corners: "
+        + "; ".join(f"{c} = {t}" for c, t in CORNER_TEXT.items()) + ".")
+    add("")
+    add("## What it is")
+    add("")
+    add("A programmable gain amplifier for SKY130 between a photodiode transimpedance stage and a "
+        "10-bit SAR ADC: single-ended input against the TIA's reference level, differential output "
+        "held at VDD/2, gain −2 to +12 dB in eight 2 dB steps (gain = −2 + 2·code dB, code on "
+        "G2..G0), under 30 µA at 1.8 V. Gm-boosted degeneration: a PMOS level-shifter pair drives "
+        "a tapped res_high_po string and grounded boost loops force the input across the selected "
+        "section, so the gain is a ratio of identical resistor units. A small test sequencer "
+        "(rtl/kedgegain_seq.sv, sky130_fd_sc_hd) steps the eight codes from a tester clock.")
+    add("")
+    add("## Pins")
+    add("")
+    add("| pin | dir | function |")
+    add("|---|---|---|")
+    for p, d, f in [
+            ("VDD, VSS", "supply", "1.62–1.98 V"),
+            ("INP", "in", "signal from the TIA: 0.32 V ± 30 mV common mode, ≤ 0.25 Vpp"),
+            ("INN", "in", "the TIA's reference level (the pair's other input)"),
+            ("TIN", "in", "tester input, selected when TSEL = 1"),
+            ("TSEL", "in", "1 = tester input (from the sequencer)"),
+            ("G2, G1, G0", "in", "gain code, binary, VDD-level logic"),
+            ("IBIAS", "in", "reference: 1.0 µA pulled out of the pin"),
+            ("OUTP, OUTN", "out", "OUTP − OUTN = G·(INP − INN); each for 2 pF (the ADC)"),
+            ("sequencer: TCK, RST_N, TEST, GAIN[2:0]", "in",
+             "tester clock, asynchronous reset (active low), test mode, gain code in normal use"),
+            ("sequencer: G[2:0], TSEL, STROBE", "out", "to the IP's G2..G0 and TSEL; STROBE marks code 0")]:
+        add(f"| {p} | {d} | {f} |")
+    add("")
+    add("## Operating conditions")
+    add("")
+    add("| quantity | range |")
+    add("|---|---|")
+    add("| supply VDD | 1.62 to 1.98 V (1.8 V typical) |")
+    add("| temperature | −10 to 70 °C |")
+    add("| input common mode | 0.29 to 0.35 V (0.32 V typical) |")
+    add("| input signal | ≤ 0.25 Vpp single-ended (≤ 0.125 Vpp at +12 dB for the THD figure) |")
+    add("| load | 2 pF on each output |")
+    add("| reference | 1.0 µA out of IBIAS |")
+    add("")
+
+    # gain
+    gains = {c: gains_by_code(run, c) for c in CORNERS}
+    plot_gain(doc / "ds_gain.png", gains)
+    sig = {}
+    for where, v in need(vals, "gain_step_sigma"):
+        m = re.search(r"step=(\d)", where)
+        if not m:
+            raise DatasheetError(f"gain_step_sigma: where '{where}' names no step")
+        sig[int(m.group(1))] = v
+    mcc = montecarlo_codes(mc)
+    add("## Gain")
+    add("")
+    add(f"AC at 2 kHz, both inputs at 0.32 V (gain bench) {X}. Step error σ: the 2 dB step from "
+        "code − 1 to code, 30 fixed-seed mismatch samples at tt (step bench) [extracted core]. "
+        f"Monte Carlo: the model's spread ({mc}) [model].")
+    add("")
+    add("| code | nominal (dB) | tt (dB) | least over corners | greatest | step error σ (dB) "
+        "| MC σ at tt (dB) | MC 0.135–99.865 % over corners (dB) |")
+    add("|---|---|---|---|---|---|---|---|")
+    for c in range(8):
+        g = [gains[k][c] for k in CORNERS]
+        lo = min(mcc[k][c][2] for k in CORNERS)
+        hi = max(mcc[k][c][3] for k in CORNERS)
+        step = f"{sig[c]:.4f}" if c in sig else "—"
+        add(f"| {c} | {-2 + 2 * c:+d} | {gains['tt'][c]:.3f} | {min(g):.3f} | {max(g):.3f} | "
+            f"{step} | {mcc['tt'][c][1]:.4f} | {lo:+.3f} to {hi:+.3f} (error) |")
+    add("")
+    add("![gain error per code at each corner](ds_gain.png)")
+    add("")
+    gcm = need(vals, "gain_error_cm")
+    tcm = need(vals, "thd_cm")
+    wg = min(gcm, key=lambda x: x[1])
+    wt = max(tcm, key=lambda x: x[1])
+    add("## Input range")
+    add("")
+    add(f"With both inputs at the ends of the common-mode range (0.29 and 0.35 V), every code's "
+        f"gain error is within {wg[1]:.3f} dB (worst at {wg[0]}) and THD within {wt[1]:.1f} dBc "
+        f"(worst at {wt[0]}; the signal then spans 0.165 to 0.475 V) {X}.")
+    add("")
+    ocm = per_corner(vals, "output_common_mode")
+    add("## Output common mode")
+    add("")
+    add(f"Held at VDD/2 by a replica (kg_cmrep): mean of (OUTP + OUTN)/2 over the func run {X}: "
+        + ", ".join(f"{c} {ocm[c][0]:.3f} V" for c in CORNERS) + ".")
+    add("")
+    noise = per_corner(vals, "noise")
+    curves = {c: noise_density(run, c) for c in ("tt", "fs_hot")}
+    plot_noise(doc / "ds_noise.png", curves)
+    add("## Noise")
+    add("")
+    add(f"Differential output noise at +12 dB, integrated 10 Hz to 100 kHz (.noise) {X}: "
+        + ", ".join(f"{c} {noise[c][0]:.1f} µVrms" for c in CORNERS)
+        + " (limit 250). Input-referred at +12 dB: divide by 3.98. The kit's poly resistors "
+          "carry no 1/f term in .noise; doc/design-notes.md § 2.1 bounds it (0.2–7 µVrms).")
+    add("")
+    add("![output noise density at +12 dB](ds_noise.png)")
+    add("")
+    thd = {c: v for c, v in per_corner(vals, "thd").items()}
+    plot_thd(doc / "ds_thd.png", {c: thd[c] for c in CORNERS})
+    add("## Distortion")
+    add("")
+    add(f"THD at 2 kHz, input at 0.32 V common mode, transient with a coherent FFT {X}:")
+    add("")
+    add("| corner | " + " | ".join(f"code {c}, {a} Vpp" for c, a in THD_CODES) + " |")
+    add("|---|" + "---|" * len(THD_CODES))
+    for c in CORNERS:
+        add(f"| {c} | " + " | ".join(f"{v:.1f} dBc" for v in thd[c]) + " |")
+    add("")
+    add("![THD per code](ds_thd.png)")
+    add("")
+    bw = per_corner(vals, "bandwidth")
+    plot_ac(doc / "ds_ac.png", {c: ac_response(run, "tt", c) for c in range(8)})
+    add("## Bandwidth")
+    add("")
+    add(f"−3 dB bandwidth at +12 dB with 2 pF on each output {X}: "
+        + ", ".join(f"{c} {bw[c][0]:.1f} kHz" for c in CORNERS) + " (limit 150). The AC response "
+        "of every code at tt (bw bench) is below.")
+    add("")
+    add("![AC response per code, tt](ds_ac.png)")
+    add("")
+    idd = need(vals, "supply_current")[0][1]
+    cw, cwhere = crossing_worst(crossings, "supply_current")
+    add("## Supply current")
+    add("")
+    add(f"{idd:.2f} µA at tt, 1.8 V, 27 °C, everything from VDD including the 1.0 µA reference "
+        f"(idd bench) {X}. The most at any crossing of the ranges: {cw:.1f} µA at {cwhere} "
+        f"(`make crossings`, {crossings}) [extracted core]; the output branches hold OUT at VDD/2, "
+        "so their current goes as VDD / R_L.")
+    add("")
+    off = need(vals, "offset_sigma")[0][1]
+    add("## Offset")
+    add("")
+    add(f"Untrimmed differential output offset at +12 dB, σ over 30 fixed-seed mismatch samples at "
+        f"tt: {off:.2f} mV (offset bench) {X}. The stretch aim of 5 mV is not met; the shares by "
+        "device are in doc/design-notes.md § 4.1.")
+    add("")
+    pm = need(vals, "loop_phase_margin")
+    apm = need(vals, "cascode_phase_margin")
+    rpm = need(vals, "replica_phase_margin")
+    st = per_corner(vals, "startup")
+    hm = per_corner(vals, "headroom_margin")
+    add("## Stability, start-up and headroom")
+    add("")
+    add(f"Boost loops, every code, differential and common mode, vip 0.165/0.32/0.475 V: ≥ "
+        f"{min(v for _, v in pm):.1f}°; active cascodes ≥ {min(v for _, v in apm):.1f}°; output "
+        f"common-mode replica ≥ {min(v for _, v in rpm):.1f}° (loop bench) {X}. Start-up from the "
+        f"supply ramp's end to both outputs within 10 mV: ≤ {max(v[0] for v in st.values()):.2f} µs "
+        f"(startup bench). Least V_DS − V_DSsat of the node-A window: "
+        + ", ".join(f"{c} {hm[c][0]:.1f} mV" for c in CORNERS) + " (headroom bench).")
+    add("")
+
+    # test mode
+    tp = per_corner(vals, "test_pass")["tt"]
+    period, (settle, settle_tol), traces, t_tp = test_mode(run, vdd=1.8)
+    plot_timing(doc / "ds_timing.png", t_tp, traces, 1.8)
+    add("## Test mode and its timing")
+    add("")
+    add("TEST high starts a pass on the first rising TCK edge at which TEST is high: the sequencer "
+        "sets TSEL = 1 (the IP takes TIN) and G = 0 with STROBE high; each following rising edge "
+        "steps G by one, 0 … 7, and wraps to 0 with STROBE high again. TEST falling, or RST_N "
+        "low, at any point of a pass ends test mode at once, without a TCK edge: TSEL = 0, "
+        "STROBE = 0, G = GAIN; TEST rising again starts a new pass at code 0. In normal mode "
+        "G = GAIN through one multiplexer a bit (no TCK needed). TEST and RST_N are asynchronous "
+        "to TCK: change them away from the rising edge (rtl/kedgegain_seq.sv).")
+    add("")
+    add(f"Timing (testpass bench: the sequencer's synthesised netlist, the kit's standard cells at "
+        f"transistor level, driving the IP at tt) {X}: TCK period ≥ {period * 1e3:g} ms "
+        f"(≤ {1 / period:.0f} Hz); it holds a code step's settling (at most {settle * 1e6:.1f} µs to "
+        f"{settle_tol} % of the tone, measured in the run; the tester skips 40 µs) and two whole "
+        f"periods of a "
+        f"2 kHz tone. The pass at that period reads each code's gain within "
+        f"{max(abs(v) for v in tp):.3f} dB of nominal (" + ", ".join(f"{v:+.3f}" for v in tp)
+        + " dB, codes 0..7).")
+    add("")
+    add("![test-mode timing: one pass](ds_timing.png)")
+    add("")
+    seqf = per_corner(vals, "sequencer_bench")["tt"][0]
+    setup = per_corner(vals, "sequencer_setup_slack")["tt"][0]
+    hold = per_corner(vals, "sequencer_hold_slack")["tt"][0]
+    route = per_corner(vals, "sequencer_route")["tt"][0]
+    fnotes = command_notes(run, "flow")
+    area_note = next((n for n in fnotes if n.startswith("core area")), None)
+    if area_note is None:
+        raise DatasheetError("flow run: no 'core area' note")
+    m = re.search(r"core area ([\d.]+) um2, die area ([\d.]+) um2", area_note)
+    if not m:
+        raise DatasheetError(f"flow run: unreadable note '{area_note}'")
+    seq_core, seq_die = float(m.group(1)), float(m.group(2))
+    add(f"Sequencer checks: self-checking Icarus bench and reset test, {seqf:g} failures (seq "
+        f"bench); routed through the stock OpenROAD flow (sky130hd) at a 100 ns TCK: worst setup "
+        f"slack {setup:.2f} ns, hold {hold:.3f} ns (slow and fast Liberty, 5 % derate), "
+        f"{route:g} route and antenna violations (flow bench).")
+    add("")
+
+    # model
+    ma = per_corner(vals, "model_agreement")
+    add("## The model")
+    add("")
+    add("kedgegain/model.py gives each code's gain from the tap ratios, the copy ratio, the boost "
+        "loop's gain, M1's g_m/g_ds and the output conductance, with parameters from block runs "
+        f"at each corner (model bench). Model minus transistors on the +12 dB gain [model "
+        f"against the extracted core; {run.name} run]: "
+        + ", ".join(f"{c} {ma[c][0]:+.4f} dB" for c in CORNERS) + f" (limit ±0.1). Its "
+        f"Monte Carlo ({mc}) [model] is in the gain table above.")
+    add("")
+
+    # area
+    core_area = per_corner(cvals, "core_area")
+    ca = next(iter(core_area.values()))[0]
+    drawn_dev = sum(device_area(c) for c in DRAWN)
+    factor = ca / drawn_dev
+    # blocks of minimum-size devices (the selector's gates, the decoder) are bounded below by
+    # standard-cell density instead: sky130_fd_sc_hd's nand2_1, 4 transistors in 3.75 um2
+    est = {c: max(device_area(c) * factor, mos_count(c) * 3.75 / 4) for c in NOT_DRAWN}
+    add("## Area")
+    add("")
+    add("| part | area (µm²) | source |")
+    add("|---|---|---|")
+    add(f"| kg_core (level shifter, boost, switches, string, mirror, wiring) | {ca:.0f} | drawn, "
+        f"bounding box [extracted core; {core.name} run] |")
+    for c, a in est.items():
+        how = (f"its device area ({device_area(c):.0f} µm²) times the drawn core's ratio of box "
+               f"to device area ({factor:.2f})" if a > mos_count(c) * 3.75 / 4 else
+               f"{mos_count(c)} transistors at standard-cell density (nand2_1: 4 in 3.75 µm²)")
+        add(f"| {c} | {a:.0f} | estimate, not drawn: {how} |")
+    add(f"| kedgegain_seq | {seq_die:.0f} | routed die (core {seq_core:.0f} µm²), flow bench |")
+    total = ca + sum(est.values()) + seq_die
+    add(f"| total | {total:.0f} | of which {ca:.0f} drawn; the rest estimated or routed apart |")
+    add("")
+    add("![the drawn core](kg_core.png)")
+    add("")
+    return "\n".join(L)
+
+
+def test_mode(run: Path, vdd: float):
+    """The TCK period of the testpass run (its deck's .param T), the settling the post script
+    measured, and the logic traces of the run for the timing diagram."""
+    folder = run / "spec" / "testpass" / "tt"
+    deck = (folder / "run.sp").read_text() if (folder / "run.sp").exists() else ""
+    m = re.search(r"^\.param\s+T=([\d.]+)(m|u)?", deck, re.M)
+    if not m:
+        raise DatasheetError(f"{folder}/run.sp: no '.param T='")
+    period = float(m.group(1)) * {"m": 1e-3, "u": 1e-6, None: 1.0}[m.group(2)]
+    post = (folder / "post.log").read_text() if (folder / "post.log").exists() else ""
+    s = re.findall(r"settles to ([\d.]+)% of the tone in ([\d.]+) (ns|us|ms)", post)
+    if len(s) != 8:
+        raise DatasheetError(f"{folder}/post.log: {len(s)} settling figures, not 8")
+    settle = max(float(v) * {"ns": 1e-9, "us": 1e-6, "ms": 1e-3}[u] for _, v, u in s)
+    settle_tol = s[0][0]
+    p = raw_plot(folder / "testpass.raw")
+    t = np.real(p[p.scale])
+    th = vdd / 2
+    bits = {n: (np.real(p[f"v({n})"]) > th).astype(float) for n in ("g2", "g1", "g0", "tsel", "strobe")}
+    traces = {"TSEL": bits["tsel"], "STROBE": bits["strobe"],
+              "G": 4 * bits["g2"] + 2 * bits["g1"] + bits["g0"]}
+    if "v(tck)" in p:
+        traces = {"TCK": (np.real(p["v(tck)"]) > th).astype(float), **traces}
+    return period, (settle, settle_tol), traces, t
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default="build/signoff/kedgegain")
+    ap.add_argument("--core", default="build/signoff/kg_core")
+    ap.add_argument("--montecarlo", default="doc/montecarlo.md")
+    ap.add_argument("--crossings", default="doc/crossings.md")
+    ap.add_argument("--out", default="doc/datasheet.md")
+    ap.add_argument("--date", default=None, help="the run's date (default: its report's time)")
+    a = ap.parse_args(argv)
+    run, core = Path(a.run), Path(a.core)
+    date = a.date
+    if date is None:
+        rep = run / "report.json"
+        if not rep.exists():
+            print(f"datasheet: {rep} missing: not a signoff run folder", file=sys.stderr)
+            return 1
+        date = datetime.date.fromtimestamp(rep.stat().st_mtime).isoformat()
+    out = Path(a.out)
+    try:
+        text = build(run, core, Path(a.montecarlo), Path(a.crossings), out, date)
+    except (DatasheetError, OSError, KeyError) as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        return 1
+    out.write_text(text + "\n")
+    print(f"datasheet: wrote {out} and its plots in {out.parent}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

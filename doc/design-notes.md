@@ -155,10 +155,13 @@ add both sides.
 | I_cm (MOS and R_cm) | 28 and 32 | 31 and 34 |
 | the rest | 10 | 13 |
 
-Every source that sets M1's current (R_d, Mf, I3, I1) reaches the output through the same
-transimpedance, k R_L (1 + 2 (R_outer + 1/g_m1) / R_conv) ≈ 0.88 MΩ at +12 dB at tt (a current
-injected at d, AC at 1 kHz; 1.02 MΩ at fs_hot), of which the 1/g_m1 part is ~40 %: raising g_m1
-removes at most that. The first circuit had the same structure of budget with its I2 sinks
+The sources that set M1's current reach the output through transimpedances of one family
+(kedgegain/model.py, whose transfers reproduce the noise bench within about 1 %): a current
+injected at d through k R_L (1 + 2 (R_outer + 1/g_m1) / R_conv) ≈ 0.88 MΩ at +12 dB at tt (AC at
+1 kHz; 1.02 MΩ at fs_hot), of which the 1/g_m1 part is ~40 %, so raising g_m1 removes at most
+that; I1, a current into A, through k R_L (1 + 2 R_outer / R_conv), without the 1/g_m1 term;
+Mf's V_GS noise through that transimpedance over g_mf R_d; I3 through it times
+(1 + 1/(g_mf R_d)). The first circuit had the same structure of budget with its I2 sinks
 (126 µV a side with 82 µV of flicker) and I1 (40 µV). Steps taken, each measured at fs_hot on the
 circuit as it then was:
 
@@ -428,3 +431,43 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     on the extracted core; 48 mV at sf_cold and ss_cold, under the row's 50). Fix: the diode at
     1/8 µm, vbpc lower by the extra V_SG: the sources keep 89–101 mV, the cascodes above them
     0.3 V or more (§ 1).
+30. **The sequencer's power grid did not fit its core.** Sizing the core by utilisation gave a
+    core about 27 µm wide, and the sky130hd platform's met4 straps (27.1 µm pitch, 13.6 µm
+    offset) need about 29 µm: the flow's power-grid step failed (flow/run.py, first run). Cause:
+    the die sized by the cells, not by the grid. Fix: a fixed core of 76 sites by 12 rows
+    (35.0 × 32.6 µm) in a 45 µm die (flow/config.mk).
+31. **Delay cells as port buffers.** Left to itself, the flow's port buffering chose the
+    smallest buffer by area, clkdlybuf4s15_1, for all ten ports of the sequencer. Fix:
+    BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2 (flow/config.mk).
+32. **The model bench read the wrong noise plot.** After other analyses in the same deck the
+    noise-spectrum plot is not named noise1, so every noise block run wrote another plot's
+    vectors (kedgegain/model_bench.py, first runs). Fix: `setplot previous` after `noise`.
+33. **Values lost between analyses.** A vector made with `let` in the op plot is gone after the
+    next AC analysis, so the model bench's block runs read nothing. Fix: keep them in string
+    variables (`set x = "$&v"`).
+34. **Resistor noise missed.** ngspice names a resistor's share onoise_r.… and a MOS's
+    onoise.m.…; the first reader of the block runs looked for the second form only and found
+    no R_d entry. Fix: both prefixes.
+35. **Flicker fitted with the wrong exponent.** The kit's flicker exponent of nfet_01v8_lvt is
+    1.2, so a white + K/f fit missed Mf's integrated noise by 8 %. Fix: white + K/f^a, and the
+    fit must integrate within 5 % of the simulated spectrum.
+36. **`ac lin 2 2000 1meg` gave one point**, so the model bench's two-frequency read failed.
+    Fix: two separate AC runs.
+37. **The largest gain-error term was missing from the budget.** The model's block runs show the
+    I_cm sinks' output conductance (about 25 nS, 0.53 % of R_L's conductance) costing −0.046 dB
+    on every code, ahead of M1's g_m/g_ds (−0.019 dB) and the boost loop's finite gain
+    (−0.007 dB at +12 dB, tt). It is now a term of the model (R_L' = R_L / (1 + g_out R_L));
+    the gain rows hold with it (worst −0.090 dB), so the circuit is left as it is.
+38. **The sequencer's flip-flops mis-simulated at the TCK edges.** In the test-pass run, with the
+    IP in the same deck, the flip-flops' internal nodes carry about 2 fC, below ngspice's
+    default charge tolerance (chgtol 1e-14): ngspice took 1–3 ns steps through the 5 ns clock
+    edges and latches resolved wrong (the pass started late, a code was skipped, STROBE dropped
+    at a falling edge). The sequencer alone with 5 ps steps behaved correctly, so the fault was
+    in the simulation, not the cells. Fix: `.option trtol=1 chgtol=1e-16` in benches/testpass.sp;
+    the post script checks the code order, TSEL and STROBE, so a run with such a fault fails.
+39. **A periodic pulse lost its edges' breakpoints.** At T = 1.5 ms ngspice stepped over the
+    4.52 and 9.02 ms rising edges of a PULSE source in one step. Fix: TCK is a PWL with every
+    corner written out.
+40. **STROBE read at the next code's edge.** The first test-pass reader included the sample at
+    the clock edge that ends the code-0 period. Fix: STROBE is checked away from both edges and
+    each reading window leaves out its stop point.

@@ -18,7 +18,7 @@ The core's own checks are from `signoff run signoff/kg_core.toml` of the same da
 | R6 one probe per side hides the common-mode loop | loop bench: differential and common-mode probes, every code, vip 0.165/0.32/0.475 V, boost and active-cascode loops | boost loops ≥ 60.55° (ff_hot), active cascodes ≥ 79.1° | met (loop_phase_margin, cascode_phase_margin) |
 | R7 output common mode at slow, low-supply corners | func row at every corner with out_dc_v; the replica kg_cmrep and the project row output_common_mode | OUT 0.823 V (fs_hot) to 0.995 V (ff_hot); replica loop ≥ 65.1° | met (0.8–1.0 V); 5 mV from the upper end at ff_hot |
 | R8 a short but well-formed raw file | `tests/test_rawfile.py`, `tests/test_measure.py` (short file, swapped code order, NaN, truncation) | pytest passes | met |
-| R9 test-mode timing | the test-pass bench at the datasheet's TCK | — | pending: the sequencer and its bench are not built |
+| R9 test-mode timing | the test-pass bench (`benches/testpass.sp`): the sequencer's synthesised netlist (kit standard cells at transistor level) drives the IP with TEST high, a 2 kHz tone on TIN, TCK at the datasheet's shortest period | TCK period 1.05 ms (≤ 952 Hz): 40 µs skipped after each code step (settling ≤ 4.6 µs to 0.1 % of the tone) plus two whole tone periods; the pass reads codes 0..7 at −0.084 to −0.029 dB | met (test_pass) |
 | R10 offset from I1/I2 and the copies (stretch) | offset bench, 30 fixed-seed samples at tt; shares by device in the design notes § 4.1 (`make offset-shares`, schematic) | σ 8.06 mV at +12 dB (stretch limit 5); Mf and the M1 pair each about a third of the variance | unmet stretch row, in `signoff/pending`; gates nothing |
 | W1 M1's intrinsic gain, not saturation | M1 as a self-cascode (10/4 over 30/1.5, drawn as 2 × 5/4 over 6 × 5/1.5) under a folded input; headroom bench prints the pair's g_m/g_ds at both input ends | g_m/g_ds at vip 0.165 V: 55 (fs_hot) to 436 (sf_cold); at 0.475 V 433–504; gain error −0.090 dB, THD −62.5 dBc at fs_hot | gain and THD rows met; the g_m/g_ds of ≥ 200 that R5 names is not reached at fs_hot and ff_hot (55, 244 at ff_hot), where the boost loop carries the rest |
 | W2 I2 near triode under n3 | I2 removed: R_d to VSS under the folded input (`circuit/kg_boost.spice`); Mg/Mc source-degenerated, n3 ~ 0.6 V | n3 0.60–0.70 V at 2 µA over the eleven lines (`make gmid`); the floor under n3 is now Mg/Mc and R_s, not a sink | closed by the change of circuit; the gain error at ff_hot is −0.085 dB (was −0.39) |
@@ -33,4 +33,7 @@ Further checks made with the drawn core:
 | crossings of the ranges not held by the locked corners | `make crossings` (not part of CI; 63 runs on the extracted core), `doc/crossings.md` | every binding row met at all seven crossings; least headroom 62.3 mV, least bandwidth 157.2 kHz, most noise 238.1 µVrms, least loop margin 60.8°, worst THD −68.5 dBc, OUT up to 0.998 V (ff 70 °C with res high) | met; the supply current, bound at 1.8 V typical, reads 35.7 µA at ff −10 °C 1.98 V res low, in `signoff/pending` as a seen item |
 | kg_core drawn: DRC, LVS (netgen), extraction | `signoff run signoff/kg_core.toml` | DRC clean, LVS match, area 29 919 µm² | met |
 | the two sides' symmetry on the extracted core | project row core_symmetry (kg_core.toml) | −54.6 dB worst (ss_cold) | met |
-| planted faults | `tests/faults/`: vcf_replica_size (the circuit), swap_tap_straps (the layout) | both caught by signoff's fault runs | met |
+| the model against the transistors | the model bench (`kedgegain/model_bench.py`: block runs of the listed cells at each corner fit kedgegain/model.py; the whole circuit's +12 dB gain on transistors is the reference) | model − transistors −0.0024 (ff_hot) to −0.0088 dB (sf_cold) | met (model_agreement, ±0.1 dB); the model's noise and bandwidth are within 1.2 % and 0.2 % of the benches |
+| the model's Monte Carlo against the transistors' 30 samples | `make mc` → `doc/montecarlo.md` | step σ within the 30-sample range at steps 1–3 and 5–7; step 4 reads 0.00235 dB on the transistors against the model's 0.00465; the same 30 samples' string resistances alone give 0.00234, the kit's 300 draws of the string 0.00452 | the disagreement is the 30-sample draw, shown by rerunning those samples' string alone; nothing tuned |
+| the test sequencer | `benches/seq/` (Icarus, self-checking against a reference model, 20 000 seeded random cycles and directed cases, reset test); `flow/run.py` (OpenROAD-flow-scripts, sky130hd, 100 ns TCK) | 0 failures; setup slack 58.77 ns, hold 0.308 ns (slow and fast Liberty, 5 % derate); 0 route and antenna violations | met (sequencer_bench, sequencer_setup_slack, sequencer_hold_slack, sequencer_route) |
+| planted faults | `tests/faults/`: vcf_replica_size (a circuit slip, headroom_margin), swap_tap_straps (a layout slip in kg_core, LVS), b_taps_from_a_table (side b's taps drawn from side a's table, gain_error; the model bench sees the tap ratio move by +0.31 dB), seq_strobe_late (a logic slip, sequencer_bench) | each caught by signoff's fault runs in CI | met |
