@@ -1,6 +1,7 @@
 * kg_bias: bias distribution of kedgegain from the bench reference current.
 * IBIAS: the bench pulls 1.0 uA out of this pin through a PMOS diode at VDD; that node is vbp,
-* the gate of every 8/4 PMOS unit (I_f, amplifier loads, bias branches: 0.5 uA each). The other
+* the gate of every 8/4 PMOS unit (I_f, bias branches: 0.5 uA each; the active-cascode
+* amplifiers' loads MAL in kg_boost are narrower, 0.8/4 fingers at ~0.18 uA). The other
 * biases: vbp -> NMOS diode vbn -> PMOS diode vbpc (the units' cascode gate) and the I1 and I3
 * gate diodes; vbp -> the folded input's replica (vcf, vcf2); vbp -> NMOS diode vbn2. The
 * reference diode and the vbn branch are cascoded on vbpc so that every PMOS unit copies 0.5 uA
@@ -8,8 +9,9 @@
 * common mode by 20 mV); that closes one loop, vbpc -> vbn -> vbpc, so start-up applies (startup
 * bench). It also holds the two I_cm output sinks that set the output common mode; their gate
 * line vrep comes from the replica kg_cmrep, which holds OUT at VDD/2.
-* Every PMOS unit on vbp is 8/4, the reference's size: an 8/4 source under a 4/2 reference ran
-* 30 % low (the I_f current, and with it Mg and Mc, design notes).
+* Every PMOS current unit on vbp has the reference's size and density, 8/4 at 0.5 uA (kg_boost
+* draws I_f's eight units as four 16/4 fingers, the same length and density): an 8/4 source
+* under a 4/2 reference ran 30 % low (the I_f current, and with it Mg and Mc, design notes).
 * Ports: VDD VSS | IBIAS (= vbp) | vbn vbpc vbn2 vg1 vcf vcf2 vb3 (to kg_lshift, kg_boost,
 *   kg_cmrep) | vrep (I_cm gate line from kg_cmrep) | OUTP OUTN (I_cm)
 .subckt kg_bias VDD VSS IBIAS vbn vbpc vbn2 vg1 vcf vcf2 vb3 vrep OUTP OUTN

@@ -19,7 +19,7 @@
 *   resistor is the quietest sink that fits under d (4kT/R_d, no flicker term); its noise
 *   current reaches the output through M1 like I1's (noise bench: the largest share with Mf).
 XRda da VSS VSS sky130_fd_pr__res_high_po_0p35 l=202
-* Mf: nfet_01v8_lvt 8/2 at I3 = 0.2 uA (weak inversion), common gate from mf to d: holds d at
+* Mf: nfet_01v8_lvt 8/2 (2 x 4/2, as drawn) at I3 = 0.2 uA (weak inversion), common gate from mf to d: holds d at
 *   vcf - V_GS(Mf). L = 2: its gate capacitance sits on d and on the vcf line, and L = 8 cost the
 *   boost loops 20 deg (loop bench); W = 8 halves the flicker of 4/2. Its V_GS noise reaches
 *   M1 divided by g_m R_d ~ 1.3, as much as R_d's own.
@@ -27,7 +27,8 @@ XNfa_1 mfa vcf da VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 p
 XNfa_2 mfa vcf da VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Mf2: nfet_01v8_lvt 4/2 stacked on Mf (gate vcf2: mf ~ 0.1 V above Mf's saturation edge):
 *   n3's resistance to d rises from ~60 MOhm to several hundred, which lifts the boost loops'
-*   gain at 2 kHz by ~4 dB (44 dB at +12 dB, loop bench) for the gain error.
+*   gain at 2 kHz by ~4 dB (40.0-41.8 dB at +12 dB over the corners, loop bench on the extracted
+*   core) for the gain error.
 XNf2a n3a vcf2 mfa VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Cxn, Cxd: MIM 7 x 7 um (~0.1 pF) from n3 and from d to the shared vcf line, which kg_bias feeds
 *   through ~2 MOhm. For the common mode of the two sides vcf then follows n3 and d above a few
@@ -44,25 +45,26 @@ XP3a1 n3a vb3 p3a1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=
 XP3a2 p3a1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Cc + Rz: MIM 14 x 14 um (~0.4 pF) under Rz = 150 kOhm (res_high_po_0p35) at n3, beside the
 *   Mg/Mc gates: the boost loops' dominant pole. The differential loop at +12 dB crosses at
-*   ~0.27 MHz (bandwidth 161 kHz at fs_hot, bw bench), the one at -2 dB at ~1.4 MHz; the zero
+*   ~0.27 MHz (bandwidth 157.5 kHz at fs_hot on the extracted core, bw bench), the one at -2 dB at ~1.4 MHz; the zero
 *   (~2.7 MHz) gives the common-mode loop its margin; 15 x 15 left 154 kHz, 13 x 13 56 deg.
 XRza n3a nza VSS sky130_fd_pr__res_high_po_0p35 l=150
 XCca nza VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-* I_f: eight PMOS units 8/4 on vbp (the reference unit: 0.5 uA each; 8/4 has half the flicker
-*   of 4/2) under eight 4/2 cascodes on vbpc: 4 uA into fb with ~0.25 V of VDD - fb.
+* I_f: eight PMOS reference units 8/4 on vbp (0.5 uA each; 8/4 has half the flicker of 4/2),
+*   drawn as four 16/4 fingers, under eight 4/2 cascodes on vbpc, drawn as two 16/2 fingers:
+*   4 uA into fb with ~0.25 V of VDD - fb.
 XPfa1 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPfa2 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPfa3 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPfa4 pfa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPfca1 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPfca2 fba vbpc pfa VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* Mcas: nfet_01v8_lvt 20/1 at 4 uA (weak inversion): cg = x + V_GS stays below fb - V_DSsat;
+* Mcas: nfet_01v8_lvt 20/1 (4 x 5/1) at 4 uA (weak inversion): cg = x + V_GS stays below fb - V_DSsat;
 *   boosted by the amplifier, fb sees gm*ro*A_amp * ro(Mg).
 XNcasa_1 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNcasa_2 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNcasa_3 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNcasa_4 fba cga xa VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Mc_cas: half of Mcas (10/1) at 2 uA: same density, so xc = x and Mc copies Mg exactly.
+* Mc_cas: half of Mcas (10/1, 2 x 5/1) at 2 uA: same density, so xc = x and Mc copies Mg exactly.
 XNccasa_1 OUTP cga xca VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNccasa_2 OUTP cga xca VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Active-cascode amplifier: MA nfet_01v8_lvt 3 x 5/1 at about 0.7 uA, deep in weak inversion

@@ -8,12 +8,14 @@
 *   midpoints and the I1 source nodes, inner nets named in the parent so that benches can probe
 *   them in the extracted core too)
 .subckt kg_lshift VDD vipa vipb Aa Ab da db vg1 VSS m1a m1b p1a p1b
-* M1: a self-cascode of pfet_01v8_lvt, 10/4 from A to m over 30/1.5 from m to d, both gates at
+* M1: a self-cascode of pfet_01v8_lvt, 10/4 (2 x 5/4) from A to m over 30/1.5 (6 x 5/1.5) from m to
+*   d, fingers as drawn, both gates at
 *   vip, both in one n-well tied to A (no body effect on the upper device: A follows vip 1:1, R5).
 *   The narrow upper device runs near triode and sets the pair's V_SG; the wide lower one stays
 *   saturated and holds the upper one's V_SD, so the pair's output conductance is that of a
-*   cascode. The window at 1.62 V: at fs 70 C and vip = 0.165 V the lower device keeps ~52 mV
-*   above V_DSsat with d at 0.29 V and the pair's g_m/g_ds is ~56 (headroom bench), where a single
+*   cascode. The window at 1.62 V: at fs 70 C and vip = 0.165 V the lower device keeps ~57 mV
+*   above V_DSsat with d at 0.29 V and the pair's g_m/g_ds is ~55 (headroom bench, extracted
+*   core), where a single
 *   20/4 lost saturation; at sf -10 C and vip = 0.475 V, A ~ 1.26 V leaves ~0.36 V for I1 and
 *   I_f. 85 um2 of gate at ~1 uA (g_m ~ 11 uS): the pole at A sits near 8 MHz, above the
 *   common-mode boost loop's crossover (a 20/8 single device put it at 3.5 MHz).
@@ -34,7 +36,7 @@ XM1lb_4 db vipb m1b Ab sky130_fd_pr__pfet_01v8_lvt W=5 L=1.5 nf=1 ad=1.45 as=1.4
 XM1lb_5 db vipb m1b Ab sky130_fd_pr__pfet_01v8_lvt W=5 L=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM1lb_6 db vipb m1b Ab sky130_fd_pr__pfet_01v8_lvt W=5 L=1.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * I1: resistor-degenerated PMOS source: R1 = 180 kOhm (res_high_po_0p35) from VDD, 0.17 V at
-*   0.94 uA, under a pfet_01v8 8/4 in weak inversion: fits in ~0.3 V of VDD - A (the cascoded
+*   0.94 uA, under a pfet_01v8 8/4 (2 x 4/4) in weak inversion: fits in ~0.3 V of VDD - A (the cascoded
 *   long source it replaces needed 0.57 V), and its noise current, which reaches the output like
 *   M1's current does (through the outer string sections), is near 4kT/R1 with the MOS's share
 *   divided by (1 + g_m R1)^2 (~20). 8/4 rather than 4/2 halves the flicker that remains.

@@ -6,7 +6,7 @@
 *   sga1 sgb1 sca1 scb1 (source nodes of one Mg and the Mc unit a side, named in the parent for the
 *   benches' probes)
 .subckt kg_mirror g3a g3b xa xb xca xcb VSS sga1 sgb1 sca1 scb1
-* Unit: nfet_01v8_lvt 10/2 at 2 uA (weak inversion, g_m ~ 55 uS) over R_s = 75 kOhm
+* Unit: nfet_01v8_lvt 10/2 (2 x 5/2, as drawn) at 2 uA (weak inversion, g_m ~ 55 uS) over R_s = 75 kOhm
 *   (res_high_po_0p69, 0.15 V): g_m R_s ~ 4, so the unit's output noise current is near 4kT/R_s
 *   and its own thermal and flicker parts are divided by (1 + g_m R_s)^2 ~ 25; Mc's noise lands on
 *   R_L directly (Mc with R_s: 30 uV at fs_hot, noise bench). The degeneration also divides the

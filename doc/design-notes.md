@@ -217,12 +217,12 @@ bandwidth (the differential crossover at +12 dB must be ~0.3 MHz) it crossed at 
    kHz and Mf stops passing the common-mode part of M1's current; for the differential mode vcf
    stays still. CM crossover ~1.9 MHz with 61–79°, differential at +12 dB 0.27 MHz with 88°.
 4. Mf stacked under Mf2 (gate vcf2): n3's resistance to d from ~60 MΩ to several hundred, the
-   loop gain at 2 kHz at +12 dB from 37.7 to ~42.5 dB (gain error −0.02 to −0.09 dB over the
-   corners). The review's target of 50 dB is not met: at that crossover an integrator gives
+   loop gain at 2 kHz at +12 dB from 37.7 to ~42.5 dB on the circuit as it then was (gain error
+   −0.02 to −0.09 dB over the corners). The review's target of 50 dB is not met: at that crossover an integrator gives
    ~43 dB at 2 kHz, and a faster loop breaks the common-mode margin.
 
 Result (loop, replica and bw benches, the whole `signoff run` of 2026-12-23 with the extracted
-core): boost loops ≥ 60.55° (ff_hot), active cascodes ≥ 79.1°, replica ≥ 65.1° (sf_cold);
+core): loop gain at 2 kHz at +12 dB 40.0 dB (fs_hot) to 41.8 dB (tt); boost loops ≥ 60.55° (ff_hot), active cascodes ≥ 79.1°, replica ≥ 65.1° (sf_cold);
 bandwidth 157.5 kHz (fs_hot) to 196.0 kHz. On the schematic the bandwidth was 173–219 kHz; the
 drawn core's wiring capacitance costs about 10 %, and 157.5 kHz leaves 5 % above the row.
 

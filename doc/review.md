@@ -11,7 +11,7 @@ The core's own checks are from `signoff run signoff/kg_core.toml` of the same da
 | finding | shown by | figure now | status |
 |---|---|---|---|
 | R1 noise: the whole string and I1/I2 in series with the input | noise bench (`benches/noise.sp`) at +12 dB, per-device breakdown in its log; the breakdown by group in `doc/design-notes.md` § 2 (schematic runs, tt and fs_hot) | 214.1 µVrms at tt, 242.6 at fs_hot (limit 250), 195.6–242.6 over the corners; the string 79–90 µV (both sides), R_d 112–126, Mf 96–108 | met (noise row), with 3 % to spare at fs_hot; the resistors-only .noise run was not made, the string's and the loads' shares are read from the breakdown instead |
-| R2 flicker of Mg/Mc against the compensation | noise breakdown (Mg, Mc and their R_s); loop bench at every code | Mc 23–26 µV and Mg 16–18 µV (both sides, schematic); loop gain at 2 kHz at +12 dB ~42.5 dB (loop bench logs) | the flicker share is small; the ≥ 50 dB loop-gain target is not met (design notes § 3); the gain rows hold at every corner (worst −0.090 dB at fs_hot). Mg/Mc are 10/2 a unit, under R2's 300 µm², for the reason of § 3 |
+| R2 flicker of Mg/Mc against the compensation | noise breakdown (Mg, Mc and their R_s); loop bench at every code | Mc 23–26 µV and Mg 16–18 µV (both sides, schematic); loop gain at 2 kHz at +12 dB 40.0 dB (fs_hot) to 41.8 dB (tt) (loop bench, post logs of the same run) | the flicker share is small; the ≥ 50 dB loop-gain target is not met (design notes § 3); the gain rows hold at every corner (worst −0.090 dB at fs_hot). Mg/Mc are 10/2 a unit, under R2's 300 µm², for the reason of § 3 |
 | R3 selector switches at low supply and cold | native nfet_03v3_nvt 1/0.9 (`circuit/kg_switch.spice`); headroom bench, code 0, vip 0.475 V; thd row; off-leakage in `make gmid` | switch drive 148 mV (ss_cold), 194 mV (sf_cold); THD −75.2 and −69.0 dBc there; off current ≤ 84 pA (sf 70 °C, 1/0.9) | met at the locked corners; the crossings of the ranges are in `doc/crossings.md` |
 | R4 the node-A window | headroom bench (project row headroom_margin ≥ 50 mV) and the window table in the design notes § 1; func and thd rows at sf_cold and fs_hot | least margin 57.4 mV (fs_hot, M1's lower device); 69.9 mV at sf_cold (I1); func −0.095 dB at fs_hot, THD −62.5 dBc at fs_hot (limit −55) | met at every locked corner |
 | R5 M1's bulk | M1 in its own n-well tied to A (`circuit/kg_lshift.spice`, drawn in `layout/`); gain row | gain error −0.090 to −0.022 dB over the corners | met |
@@ -33,7 +33,7 @@ Further checks made with the drawn core:
 | crossings of the ranges not held by the locked corners | `make crossings` (not part of CI; 63 runs on the extracted core), `doc/crossings.md` | every binding row met at all seven crossings; least headroom 62.3 mV, least bandwidth 157.2 kHz, most noise 238.1 µVrms, least loop margin 60.8°, worst THD −68.5 dBc, OUT up to 0.998 V (ff 70 °C with res high) | met; the supply current, bound at 1.8 V typical, reads 35.7 µA at ff −10 °C 1.98 V res low, in `signoff/pending` as a seen item |
 | kg_core drawn: DRC, LVS (netgen), extraction | `signoff run signoff/kg_core.toml` | DRC clean, LVS match, area 29 919 µm² | met |
 | the two sides' symmetry on the extracted core | project row core_symmetry (kg_core.toml) | −54.6 dB worst (ss_cold) | met |
-| the model against the transistors | the model bench (`kedgegain/model_bench.py`: block runs of the listed cells at each corner fit kedgegain/model.py; the whole circuit's +12 dB gain on transistors is the reference) | model − transistors −0.0024 (ff_hot) to −0.0088 dB (sf_cold) | met (model_agreement, ±0.1 dB); the model's noise and bandwidth are within 1.2 % and 0.2 % of the benches |
+| the model against the transistors | the model bench (`kedgegain/model_bench.py`: block runs of the listed cells at each corner fit kedgegain/model.py; the whole circuit's +12 dB gain on transistors is the reference) | model − transistors −0.0024 (ff_hot) to −0.0088 dB (sf_cold) | met (model_agreement, ±0.1 dB); the model's noise and bandwidth are within 1.2 % and 0.2 % of the noise and bw benches at each corner (model bench notes against the same run's benches) |
 | the model's Monte Carlo against the transistors' 30 samples | `make mc` → `doc/montecarlo.md` | step σ within the 30-sample range at steps 1–3 and 5–7; step 4 reads 0.00235 dB on the transistors against the model's 0.00465; the same 30 samples' string resistances alone give 0.00234, the kit's 300 draws of the string 0.00452 | the disagreement is the 30-sample draw, shown by rerunning those samples' string alone; nothing tuned |
 | the test sequencer | `benches/seq/` (Icarus, self-checking against a reference model, 20 000 seeded random cycles and directed cases, reset test); `flow/run.py` (OpenROAD-flow-scripts, sky130hd, 100 ns TCK) | 0 failures; setup slack 58.77 ns, hold 0.308 ns (slow and fast Liberty, 5 % derate); 0 route and antenna violations | met (sequencer_bench, sequencer_setup_slack, sequencer_hold_slack, sequencer_route) |
 | planted faults | `tests/faults/`: vcf_replica_size (a circuit slip, headroom_margin), swap_tap_straps (a layout slip in kg_core, LVS), b_taps_from_a_table (side b's taps drawn from side a's table, gain_error; the model bench sees the tap ratio move by +0.31 dB), seq_strobe_late (a logic slip, sequencer_bench) | each caught by signoff's fault runs in CI | met |
