@@ -27,12 +27,20 @@ rules, see mim_cap) unless the comment names Magic's sky130A.tech.
 import gdstk
 
 try:
-    from . import tech  # imported as layout.passives
+    from . import mos as M  # imported as layout.passives
+    from . import tech
 except ImportError:  # run as a script from layout/
+    import mos as M
     import tech
 
 # ---------------------------------------------------------------- units and rule values (nm)
 NM = 1e-3  # um per nm
+
+
+def nm(um):
+    """A rule of layout/mos.py's table (um) in this file's integer nm."""
+    return int(round(um * 1000))
+
 
 RES_W = 1410      # sky130_fd_pr__res_high_po_1p41: width fixed by the model (Magic: w>1.40 w<1.42)
 RES_L = 6835      # body length: circuit/gen_kg_degen.py UNIT_L, 1.852 kohm at tt with the heads
@@ -42,31 +50,31 @@ SLOT_W = 190      # licon.1b/c
 SLOT_Y = 260      # slot inner edge from the unit's axis: slots 0.52 apart (licon.2c: 0.51)
 LICON_END = 80    # licon.8a: poly encloses licon by 0.08 on one of two opposite edges (at the end)
 LI_END = 80       # li.5: li encloses licon by 0.08 on two opposite edges
-MCON = 170        # ct.1
-MCON_SP = 190     # ct.2
-M1_ENC = 30       # m1.4 (0.06 on the ends, m1.5, holds along x: see the head pad below)
+MCON = nm(M.MCON)             # ct.1
+MCON_SP = nm(M.MCON_SPACE)    # ct.2
+M1_ENC = nm(M.M1_MCON_ENC)    # m1.4 (0.06 on the ends, m1.5, holds along x: see the head pad below)
 RPM_ENC = 200     # rpm.3: rpm encloses the poly resistor by 0.2
 PSDM_ENC = 110    # rpm.4: psdm encloses the poly resistor by 0.11
 NPC_ENC = 95      # rpm.5: npc encloses the poly resistor by 0.095
 RES_SPACE = 480   # poly.9: poly resistor to poly or diff/tap 0.48 (also Magic res_spacing)
 
-VIA1 = 150        # via.1a
-VIA1_SP = 170     # via.2
+VIA1 = nm(M.VIA1)             # via.1a
+VIA1_SP = nm(M.VIA1_SPACE)    # via.2
 VIA1_M1 = 85      # via.4a 0.055; 0.085 kept on every side so that m1.5-like ends hold too
 VIA1_M2 = 85      # m2.4 0.055, m2.5 0.085 on two opposite edges: 0.085 kept all round
-VIA2 = 200        # via2.1a
-VIA2_SP = 200     # via2.2
+VIA2 = nm(M.VIA2)             # via2.1a
+VIA2_SP = nm(M.VIA2_SPACE)    # via2.2
 VIA2_M2 = 85      # via2.4 0.04, via2.5 0.085 on two opposite edges
 VIA2_M3 = 85      # m3.4 0.065, m3.5 0.085 on two opposite edges
-VIA3 = 200        # via3.1a
-VIA3_SP = 200     # via3.2
-M2_W = 140        # m2.1
-M2_SP = 140       # m2.2
-M3_W = 300        # m3.1
-M3_SP = 300       # m3.2
+VIA3 = nm(M.VIA3)             # via3.1a
+VIA3_SP = nm(M.VIA3_SPACE)    # via3.2
+M2_W = nm(M.M2_W)             # m2.1
+M2_SP = nm(M.M2_SPACE)        # m2.2
+M3_W = nm(M.M3_W)             # m3.1
+M3_SP = nm(M.M3_SPACE)        # m3.2
 
-LICON = 170       # licon.1
-LICON_SP = 170    # licon.2
+LICON = nm(M.LICON)           # licon.1
+LICON_SP = nm(M.LICON_SPACE)  # licon.2
 TAP_LICON = 120   # licon.7: tap encloses licon by 0.12 on one of two opposite edges
 PSDM_TAP = 125    # psd.5a: psdm encloses p+ tap by 0.125 (Magic psd surround)
 

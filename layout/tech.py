@@ -2,7 +2,9 @@
 
 Read from $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map and the cifoutput section of
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech. Rule values live beside the device code that
-uses them, each with the rule's name from the kit's KLayout deck (libs.tech/klayout/drc).
+uses them, each with the rule's name from the kit's KLayout deck (libs.tech/klayout/drc); the
+contact, via and metal rules that both use are written once, in layout/mos.py, and
+layout/passives.py reads them from there.
 """
 
 # drawing layers
