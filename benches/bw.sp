@@ -5,7 +5,7 @@ kedgegain bw: -3 dB bandwidth at +12 dB, 2 pF on each output
 .include ../circuit/kedgegain.spice
 .include fixture.spice
 .include static.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 .param code=7
 Vinp inp_s 0 dc 0.32 ac 1
 Vinn inn_s 0 dc 0.32

@@ -13,7 +13,7 @@ kedgegain core_cmdm: common-mode to differential conversion of the drawn core, +
 .include ../circuit/kedgegain.spice
 .include fixture.spice
 .include static.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 .param code=7
 Vinp inp_s 0 dc 0.32 ac 1
 Vinn inn_s 0 dc 0.32 ac 1

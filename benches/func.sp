@@ -7,13 +7,14 @@ kedgegain func: the whole circuit doing its job, codes 0 to 7 stepped on the gai
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 Vdd VDD 0 {vdd}
 Ibias IBIAS 0 1u
 Vinp inp_s 0 dc 0.32 sin(0.32 0.125 2k)
 Vinn inn_s 0 dc 0.32
 Vtin tin_s 0 dc 0.32
 Vtsel tsel_s 0 dc 0
+Vpd pd_s 0 dc 0
 Vg0 g0_s 0 pulse(0 {vdd} 2m 5n 5n {2m-5n} 4m)
 Vg1 g1_s 0 pulse(0 {vdd} 4m 5n 5n {4m-5n} 8m)
 Vg2 g2_s 0 pulse(0 {vdd} 8m 5n 5n {8m-5n} 16m)

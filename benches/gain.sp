@@ -6,7 +6,7 @@ kedgegain gain: AC at 2 kHz, each of the eight codes
 .include ../circuit/kedgegain.spice
 .include fixture.spice
 .include static.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 * both inputs at the common mode {vcm}: 0.32 V, and 0.29 / 0.35 V for the rows that set it
 .param vcm=0.32
 Vinp inp_s 0 dc {vcm} ac 1

@@ -17,7 +17,7 @@ kedgegain headroom: saturation margins of the devices the node-A window rests on
 .include ../circuit/kedgegain.spice
 .include fixture.spice
 .include static.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 .param code=7
 Vinp inp_s 0 dc 0.165
 Vinn inn_s 0 dc 0.165

@@ -10,7 +10,7 @@ kedgegain loop: boost-loop and active-cascode-loop gain by double injection
 .include ../circuit/kedgegain_core.spice
 .include fixture.spice
 .include static.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN n3a g3a n3b g3b cgoa cga cgob cgb vrepo vrep kedgegain_core
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN n3a g3a n3b g3b cgoa cga cgob cgb vrepo vrep kedgegain_core
 Vinp inp_s 0 dc 0.32
 Vinn inn_s 0 dc 0.32
 * boost-loop probes (M1 drain with I2 and Cc -> gates of Mg and Mc)

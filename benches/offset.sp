@@ -5,7 +5,7 @@ kedgegain offset: differential output offset at +12 dB, one mismatch sample per 
 .include ../circuit/kedgegain.spice
 .include fixture.spice
 .include static.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 .param code=7
 Vinp inp_s 0 dc 0.32
 Vinn inn_s 0 dc 0.32

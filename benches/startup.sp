@@ -8,7 +8,7 @@ kedgegain startup: outputs settle after the supply ramp
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 Vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
 Ibias IBIAS 0 dc 1u pwl(0 0 10u 1u)
 .param code=7
@@ -16,6 +16,7 @@ Vinp inp_s 0 dc 0.32
 Vinn inn_s 0 dc 0.32
 Vtin tin_s 0 dc 0.32
 Vtsel tsel_s 0 dc 0
+Vpd pd_s 0 dc 0
 Vg2 g2_s 0 dc {vdd*b2} pwl(0 0 10u {vdd*b2})
 Vg1 g1_s 0 dc {vdd*b1} pwl(0 0 10u {vdd*b1})
 Vg0 g0_s 0 dc {vdd*b0} pwl(0 0 10u {vdd*b0})

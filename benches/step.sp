@@ -4,13 +4,14 @@ kedgegain step: the error of one 2 dB gain step, one mismatch sample per run
 .include ../circuit/kedgegain_core.spice
 .include ../circuit/kedgegain.spice
 .include fixture.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 Vdd VDD 0 {vdd}
 Ibias IBIAS 0 1u
 Vinp inp_s 0 dc 0.32 ac 1
 Vinn inn_s 0 dc 0.32
 Vtin tin_s 0 dc 0.32
 Vtsel tsel_s 0 dc 0
+Vpd pd_s 0 dc 0
 * the code is {step} - lo: lo = 0 for the upper code of the step, 1 for the lower one
 .param lo=0
 Vg2 g2_s 0 {vdd*floor((step-lo)/4)}

@@ -31,7 +31,7 @@ kedgegain testpass: test mode, the sequencer's transistor netlist stepping codes
 * 2 kHz tone (1 ms, the least the coherent reading takes) + 10 us for the reading window's
 * alignment.
 .param T=1.05m td=20u
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 Xseq VDD 0 TCK RST_N TEST GAIN2 GAIN1 GAIN0 g2_s g1_s g0_s tsel_s STROBE kg_seq
 Vdd VDD 0 {vdd}
 Ibias IBIAS 0 1u
@@ -53,6 +53,8 @@ Rrst rst_s RST_N 50
 Vtest test_s 0 {vdd}
 Rtest test_s TEST 50
 Vgain gain_s 0 {vdd}
+* PD low: in test mode the IP is powered up (the sequencer does not drive PD)
+Vpd pd_s 0 dc 0
 Rgain2 gain_s GAIN2 50
 Rgain1 gain_s GAIN1 50
 Rgain0 gain_s GAIN0 50

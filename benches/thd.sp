@@ -8,7 +8,7 @@ kedgegain thd: total harmonic distortion at 2 kHz, transient
 .include ../circuit/kedgegain.spice
 .include fixture.spice
 .include static.spice
-XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain
+XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 .param amp=0.125
 .param vcm=0.32
 Vinp inp_s 0 dc {vcm} sin({vcm} {amp} 2k)

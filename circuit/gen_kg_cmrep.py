@@ -26,15 +26,33 @@ HEAD = """\
 * gate vrepo until rep = vmid = VDD/2. The I_cm sinks of kg_bias (twice Mrep, same units, same
 * drains near VDD/2) share that gate, so R_L (I_Mc + I_cm) = VDD/2 on each output.
 * The loop is local (no output node in it); its break pair vrepo/vrep is brought out by the core.
-* Ports: VDD VSS | vbn (NMOS 2/8 unit gate) | vbn2 (amplifier tail and replica cascode gate) |
-*   vrepo (amplifier output) | vrep (Mrep gate, the I_cm gate line)
-.subckt kg_cmrep VDD VSS vbn vbn2 vrepo vrep
+* Power-down (PD = 1): the bias lines vbn, vbn2 and vrep are pulled to VSS in kg_bias, which
+*   turns off the replica's sinks and the amplifier's tail; XSm opens the vmid divider and XSv
+*   pulls vmid to VSS, and XSd pulls the mirror's diode dm1 to VDD, so that the mirror output
+*   Pa2 is off at once. Without XSd, dm1 and the tail node only drifted up through Pa1 and Na1,
+*   and for a millisecond Pa2 fed 0.2-1 uA into vrep against kg_bias's clamp; without XSv,
+*   ~20 nA still ran from dm1 through Na1, the tail node and Na2 (gate vmid) into the clamped
+*   vrepo (pd bench at sf_cold).
+* Ports: VDD VSS | PD (1 = power down) | vbn (NMOS 2/8 unit gate) | vbn2 (amplifier tail and
+*   replica cascode gate) | vrepo (amplifier output) | vrep (Mrep gate, the I_cm gate line)
+.subckt kg_cmrep VDD VSS PD vbn vbn2 vrepo vrep
 * vmid = VDD/2: two identical pfet_01v8_lvt diodes 0.42/20 in series, each in its own n-well tied
 *   to its source (no body effect), so each takes half of VDD; they carry about 0.09 uA at tt
 *   (gm/ID ~ 5, strong inversion), and the amplifier's gate draws nothing. V_T mismatch moves vmid
 *   by half the difference.
-XPm1 vmid vmid VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XSm: pfet_01v8 2/0.5 at the divider's top, gate PD: on in normal use (V_SG = VDD, ~5 kOhm, so
+*   ~0.5 mV of the divider's 0.09 uA drop and vmid ~0.25 mV low), off in power-down, where the
+*   divider would otherwise draw its 0.09 uA or more.
+XSm vtop PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pdb = not PD for XSd: a near-minimum inverter of the cell's own, the PMOS at L = 0.35 for its
+*   off leakage (as in kg_dec); its load is one 0.42/1 gate.
+XMPpd pdb PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNpd pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPm1 vmid vmid vtop vtop sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPm2 VSS VSS vmid vmid sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XSv: nfet_01v8 0.42/1 from vmid to VSS, gate PD: off in normal use (pA beside the divider's
+*   0.09 uA), holds the amplifier's input Na2 off in power-down.
+XSv vmid PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 """
 
 TAIL = """\
@@ -58,6 +76,9 @@ XNa1 dm1 rep ta VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=
 XNa2 vrepo vmid ta VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPa1 dm1 dm1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPa2 vrepo dm1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XSd: pfet_01v8 0.42/1 from VDD to dm1, gate pdb: on in power-down only (off, pA beside the
+*   mirror's 0.25 uA).
+XSd dm1 pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNt ta vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * Cr: MIM 30 x 30 um (about 1.9 pF) on vrep beside the ten sink gates: the dominant pole of the
 *   replica loop, well below the rep node's (R_rep with its junctions).
@@ -65,6 +86,8 @@ XCr vrep VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * estimated wire loads
 Cw_rep rep VSS 10f
 Cw_vmid vmid VSS 5f
+Cw_vtop vtop VSS 2f
+Cw_pdb pdb VSS 2f
 Cw_vrep vrep VSS 30f
 Cw_dm1 dm1 VSS 3f
 Cw_ta ta VSS 3f

@@ -12,9 +12,19 @@
 * Every PMOS current unit on vbp has the reference's size and density, 8/4 at 0.5 uA (kg_boost
 * draws I_f's eight units as four 16/4 fingers, the same length and density): an 8/4 source
 * under a 4/2 reference ran 30 % low (the I_f current, and with it Mg and Mc, design notes).
-* Ports: VDD VSS | IBIAS (= vbp) | vbn vbpc vbn2 vg1 vcf vcf2 vb3 (to kg_lshift, kg_boost,
-*   kg_cmrep) | vrep (I_cm gate line from kg_cmrep) | OUTP OUTN (I_cm)
-.subckt kg_bias VDD VSS IBIAS vbn vbpc vbn2 vg1 vcf vcf2 vb3 vrep OUTP OUTN
+* Power-down (PD = 1): every bias line is pulled to the rail that turns its devices off (the PMOS
+*   gate lines IBIAS, vbpc, vg1, vb3 to VDD; the NMOS gate lines vbn, vbn2, vcfr, vcf, vcf2 and
+*   the I_cm gate line vrep to VSS), which also leaves every diode without current, and st is held
+*   at VSS so the start-up stays off. The reference may be off then: IBIAS is held at VDD (a
+*   reference left running draws its 1 uA from VDD through XSpr). No switch is in series with a
+*   signal or bias path: each is a shunt to a rail, off when PD = 0. The gates of Mg and Mc (g3a,
+*   g3b, the boost nodes) are clamped to VSS too: between the off I3 and Mf2 they would keep
+*   their charge on Cc, and Mc its current through R_L (1 uA a side, pd bench before the clamps).
+*   kg_cmrep opens its vmid divider on PD itself.
+* Ports: VDD VSS | PD (1 = power down, VDD-level logic) | IBIAS (= vbp) | vbn vbpc vbn2 vg1 vcf
+*   vcf2 vb3 (to kg_lshift, kg_boost, kg_cmrep) | vrep (I_cm gate line from kg_cmrep) | OUTP OUTN
+*   (I_cm) | g3a g3b (gates of Mg and Mc, clamped in power-down)
+.subckt kg_bias VDD VSS PD IBIAS vbn vbpc vbn2 vg1 vcf vcf2 vb3 vrep OUTP OUTN g3a g3b
 * Reference: two PMOS units 8/4 (0.5 uA each, moderate inversion, V_DSsat ~ 0.1 V) under two
 *   cascodes 4/2 on vbpc, diode-connected from the top (low-voltage cascode mirror input).
 XPr1 pr IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -28,14 +38,23 @@ XPnc vbn vbpc pn VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.5
 XNd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Start-up: the loop vbpc -> vbn -> vbpc has a state with no current (vbpc near VDD holds every
 *   cascode off, so vbn stays at 0 and nothing pulls vbpc down); a transient at ss_cold stayed in
-*   it (IBIAS pin at -19 V). Xst pulls vbpc down while st is high; st is held up by two long
-*   pfet_01v8 0.5/20 (gates at VSS, ~0.1 uA) and pulled to VSS by an NMOS 2/8 on vbn, a copy of
-*   the vbn diode, as soon as the bias runs (it can sink ~0.5 uA against the pull-up's ~0.1 uA),
-*   which turns Xst off.
-XPst1 pst VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XPst2 st VSS pst VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XNst st vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNsu vbpc st VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*   it (IBIAS pin at -19 V). Xsu pulls vbpc down while st is high. st is pulled up by Pq, an
+*   uncascoded copy of the reference at 1/16 of a unit, and pulled down by Nq, a copy of the vbn
+*   diode. With no current, the reference pulls IBIAS low (nothing supplies it), so Pq conducts
+*   while vbn is 0: st rises and Xsu starts the bias. Once the bias runs, Pq and Nq are both
+*   copies of the same reference, ~30 nA against ~0.5 uA at every corner, temperature and supply,
+*   so Nq holds st within a few mV of VSS (triode) and Xsu is off (bias bench: its current, read
+*   on a probe copy). The pull-up it replaces, two pfet_01v8 0.5/20 with gates at VSS, set its
+*   own current: in strong inversion at ff, -10 C, 1.98 V it out-drove the 0.5 uA pull-down and
+*   held Xsu on (st 1.17 V, vbpc 24 mV, 3.9 uA through Xsu; design notes).
+* Pq: pfet_01v8 1/8 on IBIAS (W/L 1/16 of the 8/4 unit): ~30 nA when running, which is all the
+*   start-up costs; with IBIAS pulled low it gives tens of uA.
+XPq st IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Nq: nfet_01v8 2/8 on vbn, the vbn diode's size: sinks up to ~0.5 uA, ~16 times Pq's current.
+XNq st vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Xsu: nfet_01v8 1/4 from vbpc: with st at VDD it sinks tens of uA, far above the vbpc diode's
+*   current at no bias; L = 4 keeps its off current (st a few mV, drain ~1.1 V) in the pA.
+XNsu vbpc st VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbpc: one NMOS 2/8 (0.5 uA from vbn) out of a PMOS diode of 1/8 um: the low-voltage cascode
 *   gate of the PMOS units (the 8/4 units under the I_f cascodes keep 89-101 mV above V_DSsat at
 *   every corner, headroom bench on the extracted core; 48-57 mV with a 1/6 diode).
@@ -104,6 +123,30 @@ XNcmn3 OUTN vrep scmn3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 
 XRcmn3 scmn3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
 XNcmn4 OUTN vrep scmn4 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRcmn4 scmn4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
+* ---- Power-down switches (PD = 1). PD comes rail to rail through 50 Ohm; pdb = not PD.
+* Inverter: near-minimum devices, the PMOS at L = 0.35 for its off leakage (as in kg_dec); a mode
+*   change needs no speed (its load is six 0.42/1 gates, ~10 fF).
+XMPpd pdb PD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNpd pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Pull-ups to VDD, gate pdb: pfet_01v8 0.42/1, off with 0 V of V_SG in normal use (leakage in the
+*   pA beside 0.5 uA lines); on, they hold a line at VDD against junction leakage only, and
+*   XSpr against the 1 uA of a reference left running (~30 mV across it).
+XSpr IBIAS pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSpc vbpc pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSpg1 vg1 pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSpb3 vb3 pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Pull-downs to VSS, gate PD: nfet_01v8 0.42/1, the same reasons.
+XSnn vbn PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSnn2 vbn2 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSncr vcfr PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSncf vcf PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSnc2 vcf2 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSnrp vrep PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSnst st PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Clamps on the boost nodes (Mg and Mc gates): nfet_01v8 0.42/1, off in normal use (~pA into a
+*   node the loop holds; ~1 fF beside its 0.4 pF of Cc).
+XSng3a g3a PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSng3b g3b PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wire loads: bias lines run across the core
 Cw_IBIAS IBIAS VSS 40f
 Cw_vbn vbn VSS 5f
@@ -121,4 +164,6 @@ Cw_dr dr VSS 2f
 Cw_mr mr VSS 2f
 Cw_vbn2 vbn2 VSS 30f
 Cw_st st VSS 2f
+Cw_pdb pdb VSS 3f
+Cw_PD PD VSS 3f
 .ends kg_bias

@@ -20,7 +20,7 @@
 .subckt kg_insel INP INN TIN TSEL vip vin VDD VSS
 
 * TSEL inverter: TSELb = not TSEL (rail to rail from the sequencer)
-XMPT tselb TSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for hole mobility; load is two 1 um gates (~4 fF)
+XMPT tselb TSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for hole mobility; load is two 1 um gates (~4 fF); L = 0.35: off at ff 70 C a 0.84/0.15 PMOS leaks ~21 nA (as in kg_dec)
 XMNT tselb TSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width: ~4 fF load, a mode change needs no speed
 
 * signal gate INP -> vip, on when TSEL = 0

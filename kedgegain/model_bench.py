@@ -217,7 +217,7 @@ def whole_deck(r: Runner) -> list[str]:
     lines = r.prelude("kedgegain model bench: the whole circuit, gain at 2 kHz and output port",
                       True)
     lines += [
-        "XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN kedgegain",
+        "XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain",
         f"Vinp inp_s 0 dc {VCM} ac 1",
         f"Vinn inn_s 0 dc {VCM}",
         "* differential test current into OUTP and out of OUTN (off in the gain runs)",
@@ -248,7 +248,7 @@ def whole_deck(r: Runner) -> list[str]:
 def loop_deck(r: Runner) -> list[str]:
     lines = r.prelude("kedgegain model bench: differential boost loop T by two injections", True)
     lines += [
-        "XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 IBIAS OUTP OUTN n3a g3a n3b g3b cga cga cgb cgb "
+        "XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN n3a g3a n3b g3b cga cga cgb cgb "
         "vrep vrep kedgegain_core",
         f"Vinp inp_s 0 dc {VCM}",
         f"Vinn inn_s 0 dc {VCM}",
@@ -421,7 +421,7 @@ def block_bias(r: Runner, op, vdd) -> dict:
     lines = r.prelude("kedgegain model bench: block kg_bias at code 7's operating point", False)
     lines += [forced("vdd", "vdd", vdd)] + [forced(n, n, x, ac=True) for n, x in v.items()]
     lines += ammeters(["outp", "outn"])
-    lines += ["X1 vdd 0 ibias vbn vbpc vbn2 vg1 vcf vcf2 vb3 vrep outp outn kg_bias", ".control",
+    lines += ["X1 vdd 0 0 ibias vbn vbpc vbn2 vg1 vcf vcf2 vb3 vrep outp outn 0 0 kg_bias", ".control",
               "alter voutp acmag=1", "ac lin 1 2000 2000", "write bias_out.raw i(voutp)",
               "alter voutp acmag=0"]
     lines += noise_lines([("outp", "voutp", "noise_bias_outp.raw"),
