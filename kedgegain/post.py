@@ -8,6 +8,7 @@
     python3 -m kedgegain.post loop --levels 0.165 0.32 0.475 [--codes 0 .. 7] [--rep-levels L ..]
                                    [--t2k]
     python3 -m kedgegain.post startup --ramp 10e-6 --tstop 300e-6 [--tol 0.01]
+    python3 -m kedgegain.post wake --tstop 160e-6 --vdd V [--codes 0 7] [--tol 1e-3] [--final 10e-6]
     python3 -m kedgegain.post testpass RAW --f0 2000 --tstop T --vin-amp A --vdd V --tck P
                                    --settle S [--settle-tol 1e-3]
 
@@ -54,6 +55,14 @@ startup: startup_op.raw (operating point: v(outp) v(outn), the intended values) 
       - --ramp, in us, floored at 0. An output outside its band at the end of the record is an
       error (the bias settled in a wrong state). A note line gives the final values against
       the intended ones.
+wake: wake_<c>.raw for each --codes entry, a transient to --tstop with v(pd) v(outp) v(outn):
+      the circuit powered down, then PD falls (and the reference starts) once. The PD edge is
+      the one time v(pd) falls through vdd/2 (it must start above, end below, and cross once).
+      Each output's settled value is its mean over the record's final --final seconds, in
+      which it must move by no more than --tol (else it has not settled: an error); the time
+      it last enters settled +/- --tol is measure.settle_time's. Per code, in the order given:
+      wake_us = (the later of the two outputs) - (the PD edge), in us, floored at 0, after a
+      note line with the edge, the settled values and each output's time.
 testpass: one transient in test mode: the sequencer's netlist drives TSEL and the G pins, the
       tone is on TIN. TSEL (threshold vdd/2) must be low at the record's start and, once it
       rises, stay high to the end: the pass starts there. From that point the G pins must
@@ -318,6 +327,56 @@ def cmd_startup(args, out: list[str]) -> None:
     _emit(out, "t_on_us", max(t_on, 0.0) * 1e6)
 
 
+def _falling_edge(t: np.ndarray, v: np.ndarray, level: float, what: str) -> float:
+    """The one time at which v falls through `level` (linear interpolation): v must start above
+    it, end below it and cross it once, or the record is not the one asked for."""
+    above = v > level
+    if not above[0] or above[-1]:
+        raise measure.MeasureError(f"{what} must start above {level:.4g} V and end below it "
+                                   f"(it starts at {v[0]:.4g} V and ends at {v[-1]:.4g} V)")
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if len(falls) != 1 or len(rises) != 0:
+        raise measure.MeasureError(f"{what} crosses {level:.4g} V {len(falls)} time(s) down and "
+                                   f"{len(rises)} time(s) up: expected one falling edge")
+    i = int(falls[0])
+    x = (level - v[i]) / (v[i + 1] - v[i])
+    return float(t[i] + x * (t[i + 1] - t[i]))
+
+
+def cmd_wake(args, out: list[str]) -> None:
+    for c in args.codes:
+        path = f"wake_{c}.raw"
+        plots = _transients(path, args.tstop)
+        if len(plots) != 1:
+            raise rawfile.RawFileError(f"{path}: expected one transient, found {len(plots)}")
+        plot = plots[0]
+        t = np.real(plot["time"])
+        pd = np.real(_vector(plot, "v(pd)", path))
+        t_edge = _falling_edge(t, pd, args.vdd / 2.0, f"{path}: v(pd)")
+        if not t[-1] - args.final > t_edge:
+            raise measure.MeasureError(f"{path}: the final {args.final:g} s of the record start "
+                                       f"before the PD edge at {t_edge:g} s")
+        fin = t >= t[-1] - args.final
+        settled, entry = {}, {}
+        for node in ("outp", "outn"):
+            v = np.real(_vector(plot, f"v({node})", path))
+            v = measure._array(f"v({node})", v)
+            spread = float(np.ptp(v[fin]))
+            if spread > args.tol:
+                raise measure.MeasureError(
+                    f"{path}: v({node}) still moves by {spread * 1e3:.3f} mV over the final "
+                    f"{args.final * 1e6:g} us: it has not settled by the end of the run")
+            settled[node] = float(np.mean(v[fin]))
+            entry[node] = measure.settle_time(t, v, settled[node], args.tol)
+        t_wake = max(max(entry.values()) - t_edge, 0.0)
+        _note(out, f"code {c}: PD edge at {t_edge * 1e6:.3f} us; settled outp "
+                   f"{settled['outp']:.6f} V, outn {settled['outn']:.6f} V (last "
+                   f"{args.final * 1e6:g} us); within {args.tol * 1e3:g} mV from "
+                   f"{(entry['outp'] - t_edge) * 1e6:.2f} / {(entry['outn'] - t_edge) * 1e6:.2f} us")
+        _emit(out, "wake_us", t_wake * 1e6)
+
+
 TCK_TOLERANCE = 0.01       # relative; each code window of `testpass` lasts one TCK period
 
 
@@ -477,6 +536,16 @@ def main(argv=None) -> int:
     p.add_argument("--tol", type=float, default=0.01,
                    help="band around each intended output, V (default 0.01)")
     p.set_defaults(run=cmd_startup)
+    p = sub.add_parser("wake", help="wake-up time from power-down of each wake_<c>.raw")
+    p.add_argument("--tstop", type=float, required=True, help="transient stop time, s")
+    p.add_argument("--vdd", type=float, required=True, help="supply, V (PD threshold vdd/2)")
+    p.add_argument("--codes", nargs="+", type=int, default=[0, 7])
+    p.add_argument("--tol", type=float, default=1e-3,
+                   help="band around each output's settled value, V (default 1e-3)")
+    p.add_argument("--final", type=float, default=10e-6,
+                   help="the record's final stretch whose mean is the settled value, s "
+                        "(default 10e-6)")
+    p.set_defaults(run=cmd_wake)
     p = sub.add_parser("testpass", help="gain error of codes 0..7 in one test-mode pass")
     p.add_argument("raw", help="raw file written by the bench")
     p.add_argument("--f0", type=float, required=True, help="tone frequency, Hz")
@@ -498,7 +567,7 @@ def main(argv=None) -> int:
     p.set_defaults(run=cmd_testpass)
     args = ap.parse_args(argv)
     try:
-        for name in ("f0", "tstop", "vin_amp", "vdd", "tol"):
+        for name in ("f0", "tstop", "vin_amp", "vdd", "tol", "final"):
             if hasattr(args, name):
                 measure._scalar(name, getattr(args, name))
         if hasattr(args, "skip") and not 0.0 <= args.skip < 1.0:
