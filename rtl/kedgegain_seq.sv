@@ -29,11 +29,24 @@
 //   edge (for example on the falling edge), so that the edge that starts a pass is well
 //   defined.
 //
-// Implementation: TEST low and RST_N low both clear every flip-flop asynchronously (clr_n).
-// TSEL and STROBE are flip-flop outputs, so they are free of glitches. G is the multiplexed
-// counter; in test mode a code step that changes more than one bit (3 to 4, 7 to 0) can show
-// an intermediate code for the skew between the counter's flip-flops, a fraction of a
-// nanosecond, which falls inside the code-step settling the tester skips.
+// Implementation: TEST low and RST_N low both clear every flip-flop asynchronously (clr_n =
+// RST_N & TEST), and the same condition gates the outputs: TSEL = clr_n & active_q, STROBE =
+// clr_n & strobe_q, and G = GAIN unless clr_n & active_q. So in normal mode the outputs follow
+// TEST, RST_N and GAIN alone, whatever the flip-flops hold: in RTL simulation they are known
+// with TEST low from power-up and TCK never running, when the clear sees no edge and the
+// flip-flops stay unknown (silicon clears on the level). The flip-flops still start unknown in
+// simulation: test mode is entered from a known state after clr_n has fallen once (RST_N
+// pulsed, or TEST high then low).
+// TSEL and STROBE cannot glitch in test mode: each is an AND of its flip-flop's output with
+// RST_N and TEST, and in test mode those two are steady high, so the flip-flop's output is the
+// gate's only moving input, on a single path; the output changes only when that flip-flop does
+// (one transition for one transition, no reconverging paths that could race). When clr_n
+// falls, the gate's input and the flip-flop (cleared) both fall, so the output falls once;
+// when clr_n rises, the flip-flops are already clear and the output stays low until a TCK
+// edge starts a pass.
+// G is the multiplexed counter; in test mode a code step that changes more than one bit (3 to
+// 4, 7 to 0) can show an intermediate code for the skew between the counter's flip-flops, a
+// fraction of a nanosecond, which falls inside the code-step settling the tester skips.
 
 module kedgegain_seq (
     input  logic       TCK,
@@ -45,10 +58,11 @@ module kedgegain_seq (
     output logic       STROBE
 );
 
-    logic       clr_n;     // asynchronous clear: reset or normal mode
+    logic       clr_n;     // 0: reset or normal mode (clears the flip-flops, gates the outputs)
     logic       active_q;  // a pass is running
     logic [2:0] cnt_q;     // code of the pass
     logic       strobe_q;  // the period of code 0
+    logic       pass;      // a pass is running and test mode holds
 
     assign clr_n = RST_N & TEST;
 
@@ -68,8 +82,10 @@ module kedgegain_seq (
         end
     end
 
-    assign TSEL   = active_q;
-    assign STROBE = strobe_q;
-    assign G      = active_q ? cnt_q : GAIN;
+    // outputs gated by clr_n: normal mode does not depend on the flip-flops' state
+    assign pass   = clr_n & active_q;
+    assign TSEL   = pass;
+    assign STROBE = clr_n & strobe_q;
+    assign G      = pass ? cnt_q : GAIN;
 
 endmodule

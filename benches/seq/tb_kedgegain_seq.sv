@@ -9,7 +9,12 @@
 // output for X or Z on its own. TCK runs at the flow's 100 ns period. TEST, RST_N and GAIN
 // change in the low half of TCK, away from the rising edge, as the datasheet asks.
 //
-// Sequences: the reset test (RST_N starts high and drops: every output must become known),
+// Sequences: the power-up case on a second instance (dut_pu), the normal use of the IP: TEST
+// low from time 0, its TCK held low for the whole run (no edge at all), RST_N pulsed and GAIN
+// stepped through the eight codes before, during and after the pulse; G must equal GAIN and
+// TSEL, STROBE be 0, each known, at every check (the flip-flops' clear sees no edge there, so
+// this holds only if the outputs do not depend on the flip-flops' state). Then, on dut, the
+// reset test (RST_N starts high and drops: every output must become known),
 // directed passes (three whole passes with wrap), normal mode with and without TCK, TEST
 // falling and rising in the middle of a pass, a short TEST low pulse between two edges, RST_N
 // in the middle of a pass, GAIN changes during a pass; then N_RANDOM cycles of seeded random
@@ -43,6 +48,17 @@ module tb_kedgegain_seq;
 
     kedgegain_seq dut (.TCK(TCK), .RST_N(RST_N), .TEST(TEST), .GAIN(GAIN),
                        .G(G), .TSEL(TSEL), .STROBE(STROBE));
+
+    // the power-up instance: TEST low from time 0 and no TCK edge in the whole run
+    logic       pu_RST_N = 1'b1;   // high at time 0, then pulsed
+    logic       pu_TEST  = 1'b0;   // low from time 0: normal mode, the clear sees no edge
+    logic [2:0] pu_GAIN  = 3'd6;
+    wire        pu_TCK   = 1'b0;   // the tester clock does not run in normal use
+    wire  [2:0] pu_G;
+    wire        pu_TSEL, pu_STROBE;
+
+    kedgegain_seq dut_pu (.TCK(pu_TCK), .RST_N(pu_RST_N), .TEST(pu_TEST), .GAIN(pu_GAIN),
+                          .G(pu_G), .TSEL(pu_TSEL), .STROBE(pu_STROBE));
 
     // ---------------------------------------------------------------- reference model
     bit     m_pass;     // a pass is running
@@ -99,6 +115,31 @@ module tb_kedgegain_seq;
         if (G !== eg)      fail($sformatf("G expected %0d", eg));
         if (TSEL !== et)   fail($sformatf("TSEL expected %b", et));
         if (STROBE !== es) fail($sformatf("STROBE expected %b", es));
+    endtask
+
+    // the power-up instance: normal mode, G = GAIN, TSEL = STROBE = 0, each output known
+    task automatic fail_pu(input string what);
+        failures++;
+        if (failures <= MAX_SHOWN)
+            $display("FAIL at %0t ps [%s]: dut_pu %s (TEST=%b RST_N=%b GAIN=%0d | G=%b TSEL=%b STROBE=%b)",
+                     $time, phase, what, pu_TEST, pu_RST_N, pu_GAIN, pu_G, pu_TSEL, pu_STROBE);
+    endtask
+
+    task automatic check_pu();
+        checks++;
+        if (^pu_G === 1'bx)                           fail_pu("G unknown or floating");
+        if (pu_TSEL === 1'bx || pu_TSEL === 1'bz)     fail_pu("TSEL unknown or floating");
+        if (pu_STROBE === 1'bx || pu_STROBE === 1'bz) fail_pu("STROBE unknown or floating");
+        if (pu_G !== pu_GAIN)    fail_pu($sformatf("G expected GAIN = %0d", pu_GAIN));
+        if (pu_TSEL !== 1'b0)    fail_pu("TSEL expected 0");
+        if (pu_STROBE !== 1'b0)  fail_pu("STROBE expected 0");
+    endtask
+
+    task automatic pu_gains();
+        for (int g = 0; g < 8; g++) begin
+            pu_GAIN = g[2:0];
+            #(CHECK_NS) check_pu();
+        end
     endtask
 
     // ---------------------------------------------------------------- stimulus
@@ -159,6 +200,16 @@ module tb_kedgegain_seq;
         TEST = 1'b1;
         GAIN = 3'd5;
         m_pass = 0; m_code = 0; m_known = 0;
+
+        // ---- power-up in normal use (dut_pu): TEST low from time 0, no TCK, RST_N pulsed
+        phase = "power-up";
+        #(CHECK_NS) check_pu();                    // GAIN = 6 from time 0, before the pulse
+        pu_gains();
+        pu_RST_N = 1'b0; #(CHECK_NS) check_pu();   // the pulse: TEST and RST_N both low
+        pu_gains();
+        pu_RST_N = 1'b1; #(CHECK_NS) check_pu();   // released, TEST still low: normal mode
+        pu_gains();
+        pu_GAIN = 3'd3; #(CHECK_NS) check_pu();
 
         // ---- reset test: from power-up (unknown state) RST_N drops; every output known
         phase = "reset";
@@ -269,6 +320,10 @@ module tb_kedgegain_seq;
                  cov_test_fall, cov_reset, cov_pulse, cov_wrap, cov_gain);
         if (cov_test_fall == 0 || cov_reset == 0 || cov_pulse == 0 || cov_wrap == 0 || cov_gain == 0)
             fail("the random sequence missed a kind of event (coverage above)");
+
+        // dut_pu at the end of the run: still normal mode, TCK never ran
+        phase = "power-up end";
+        check_pu();
 
         $display("seq bench complete: random cycles = %0d, checks = %0d, cycles = %0d",
                  `N_RANDOM, checks, cycles);

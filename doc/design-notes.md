@@ -471,3 +471,18 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
 40. **STROBE read at the next code's edge.** The first test-pass reader included the sample at
     the clock edge that ends the code-0 period. Fix: STROBE is checked away from both edges and
     each reading window leaves out its stop point.
+41. **The sequencer's outputs unknown in normal use** (review X3). With TEST low from power-up,
+    RST_N pulsed and TCK not running, G, TSEL and STROBE stayed X in RTL simulation. Cause: the
+    flip-flops' asynchronous clear (RST_N & TEST) is low from time 0 and never sees an edge, so
+    they stay unknown, and the outputs came from them (TSEL = active_q, STROBE = strobe_q,
+    G = active_q ? cnt_q : GAIN). Silicon clears on the level, but a chip-level simulation got
+    an unknown gain code. Fix: the outputs gated by the same condition (TSEL = clr_n & active_q,
+    STROBE = clr_n & strobe_q, G = GAIN unless clr_n & active_q), so normal mode does not depend
+    on the flip-flops' state; in test mode RST_N and TEST are steady high, so TSEL and STROBE
+    still change only with their flip-flops (rtl/kedgegain_seq.sv, header). The seq bench has a
+    power-up case on a second instance (TEST low from time 0, no TCK edge, RST_N pulsed, GAIN
+    through the eight codes; 29 checks): 174 failures on the old RTL, `failures = 0` on the new
+    (bash benches/seq/run.sh; the seq_strobe_late fault still gives 5847). Routed (signoff sim
+    flow): setup slack 58.30 ns, hold slack 0.292 ns (fast corner), 0 route and 0 antenna
+    violations. Test pass at tt on the regenerated circuit/kg_seq.spice (20 cells): gain errors
+    −0.084 to −0.029 dB over the eight codes.
