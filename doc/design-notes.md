@@ -486,3 +486,43 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     flow): setup slack 58.30 ns, hold slack 0.292 ns (fast corner), 0 route and 0 antenna
     violations. Test pass at tt on the regenerated circuit/kg_seq.spice (20 cells): gain errors
     −0.084 to −0.029 dB over the eight codes.
+42. **The bias start-up never released at ff, −10 °C, 1.98 V** (review X1). After a normal
+    power-up st sat at 1.17 V, vbpc at 24 mV (every PMOS cascode gate near ground) and 3.9 µA
+    ran through the start-up device; the supply read 35.7 µA (`make crossings`, ff_cold, which
+    blamed the output branches). Cause: st's pull-up, two pfet_01v8 0.5/20 in series with their
+    gates at VSS, set its own current, and in strong inversion at cold and high supply it gave
+    more than the ≈ 0.5 µA that the 2/8 pull-down on vbn can sink; the startup bench compares
+    with an operating point that lands in the same state, so no row saw it. Fix (kg_bias): st's
+    pull-up is Pq, an uncascoded copy of the reference at 1/16 of a unit (pfet_01v8 1/8 on
+    IBIAS, ≈ 30 nA once the bias runs), against Nq, a copy of the vbn diode (2/8, ≈ 0.5 µA):
+    both follow the same reference, so the ratio holds at every corner, temperature and supply.
+    With no current the reference pulls IBIAS low, so Pq conducts while vbn is 0 and Xsu starts
+    the bias. New bench `bias` (supply and reference ramped from zero, no operating point
+    first) and two project rows at every corner at −10 and 70 °C (`signoff sim … bias --at
+    temp=-10,70`, schematic kg_bias around the extracted core): the start-up device's current
+    0.24–1.9 pA (row startup_release, ≤ 1 nA), st 10.6–14.5 mV, and the least V_SD − V_DSsat of
+    the I_f unit and its cascode on vbpc 84.4–106 mV (row bias_cascode_margin, ≥ 50 mV).
+    Supply 31.8 µA at ff −10 °C 1.98 V, 28.15 µA at tt (idd bench; was 28.38, the old pull-up's
+    current). With Xsu's gate tied to VSS in a copy, the same bench found the bias without
+    current at nine of its ten points (cascode margin far negative), so the start-up is what
+    starts it.
+43. **Power-down: Mc kept its current from the charge on Cc** (pd bench, first cut, every
+    corner: 1.2–2.5 µA, OUT 0.1–0.24 V under VDD). Cause: with I3 and Mf2 both off, the boost
+    node n3 (Mg's and Mc's gates) floats and holds its operating-point charge on Cc, so Mc keeps
+    pulling through R_L. Fix: clamps on g3a and g3b to VSS in kg_bias, outside kg_core (the
+    loop-break nets are the core's ports), off in normal use.
+44. **Power-down: the replica's mirror output fed its clamped gate line** (pd bench, sf_cold
+    −10 °C: 1.24, 0.53, 0.22 µA at 0.1, 0.35 and 1 ms). Cause: with the tail off, kg_cmrep's
+    mirror diode dm1 and the tail node only drift up through Pa1 and Na1, so Pa2 stayed on for a
+    millisecond into vrep against kg_bias's clamp; after that fix ≈ 20 nA still ran from dm1
+    through Na1, the tail node and Na2 (gate vmid, the divider node, which floats down slowly)
+    into the clamped vrepo. Fix: XSd pulls dm1 to VDD and XSv pulls vmid to VSS in
+    power-down (kg_cmrep, with an inverter of its own).
+45. **Power-down current 0.23 µA at ff, 70 °C from the decoder** (pd bench; 30 nA at tt 70 °C,
+    106 nA at fs 70 °C; operating point with PD high: every minimum inverter 20.8 nA). Cause: an
+    off pfet_01v8 0.84/0.15 leaks ≈ 21 nA at ff, 70 °C (0.84/0.35: ≈ 0.04 pA; an off
+    nfet_01v8 0.42/0.15 ≈ 6 pA; one operating point each), and kg_dec has eleven inverters. Fix:
+    every PMOS of the static logic (kg_dec, the TSEL inverter of kg_insel, the power-down
+    inverters) at L = 0.35 µm. The power-down current is now 0.15–0.43 nA at every corner at −10
+    and 70 °C (row pd_current, ≤ 100 nA), and the same leakage no longer adds to the supply in
+    normal use at the fast corners.
