@@ -42,15 +42,16 @@ XNd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58
 *   uncascoded copy of the reference at 1/16 of a unit, and pulled down by Nq, a copy of the vbn
 *   diode. With no current, the reference pulls IBIAS low (nothing supplies it), so Pq conducts
 *   while vbn is 0: st rises and Xsu starts the bias. Once the bias runs, Pq and Nq are both
-*   copies of the same reference, ~30 nA against ~0.5 uA at every corner, temperature and supply,
-*   so Nq holds st within a few mV of VSS (triode) and Xsu is off (bias bench: its current, read
-*   on a probe copy). The pull-up it replaces, two pfet_01v8 0.5/20 with gates at VSS, set its
+*   copies of the same reference, 84-90 nA against ~0.5 uA at every corner, temperature and
+*   supply, so Nq holds st at 11-15 mV (triode) and Xsu is off (bias bench: its current, read on
+*   a probe copy, 0.2-1.9 pA). The pull-up it replaces, two pfet_01v8 0.5/20 with gates at VSS, set its
 *   own current: in strong inversion at ff, -10 C, 1.98 V it out-drove the 0.5 uA pull-down and
 *   held Xsu on (st 1.17 V, vbpc 24 mV, 3.9 uA through Xsu; design notes).
-* Pq: pfet_01v8 1/8 on IBIAS (W/L 1/16 of the 8/4 unit): ~30 nA when running, which is all the
-*   start-up costs; with IBIAS pulled low it gives tens of uA.
+* Pq: pfet_01v8 1/8 on IBIAS (W/L 1/16 of the 8/4 unit, but uncascoded at V_SD ~ VDD and
+*   narrow): 84-90 nA when running (operating point, tt 70 C, ff -10 C, ss -10 C), which is all
+*   the start-up costs; with IBIAS pulled low it gives tens of uA.
 XPq st IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Nq: nfet_01v8 2/8 on vbn, the vbn diode's size: sinks up to ~0.5 uA, ~16 times Pq's current.
+* Nq: nfet_01v8 2/8 on vbn, the vbn diode's size: sinks up to ~0.5 uA, ~6 times Pq's current.
 XNq st vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Xsu: nfet_01v8 1/4 from vbpc: with st at VDD it sinks tens of uA, far above the vbpc diode's
 *   current at no bias; L = 4 keeps its off current (st a few mV, drain ~1.1 V) in the pA.

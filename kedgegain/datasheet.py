@@ -91,6 +91,31 @@ def post_figures(run: Path, bench: str, corner: str, name: str) -> list[float]:
     return vals
 
 
+def deck_figures(run: Path, bench: str, folder: str, name: str) -> list[float]:
+    """The values a bench's deck echoed as 'name = x' into its run.log (figures that no row
+    judges), in order; folder is the run's folder under RUN/spec/BENCH/ (e.g. tt_temp_-10.0)."""
+    path = run / "spec" / bench / folder / "run.log"
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
+    vals = [float(m.group(1)) for m in re.finditer(rf"^{name} = (\S+)$", text, re.M)]
+    if not vals:
+        raise DatasheetError(f"{path}: no '{name} =' line")
+    return vals
+
+
+def at_temps(vals, row: str) -> dict[tuple[str, float], float]:
+    """A row run with at = {temp = [...]}: {(corner, temp): value}; each pair once."""
+    out = {}
+    for where, v in need(vals, row):
+        m = re.match(r"^(\S+) temp=(-?[\d.]+)$", where)
+        if not m or (m.group(1), float(m.group(2))) in out:
+            raise DatasheetError(f"{row}: where '{where}' is not one corner and temperature")
+        out[(m.group(1), float(m.group(2)))] = v
+    return out
+
+
 def gains_by_code(run: Path, corner: str) -> dict[int, float]:
     """Each code's gain (dB) from the gain bench's post log; the code is read from the gain's
     nearest nominal value (-2 + 2 code), and each code must appear once."""
@@ -384,8 +409,10 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
             ("TIN", "in", "tester input, selected when TSEL = 1"),
             ("TSEL", "in", "1 = tester input (from the sequencer)"),
             ("G2, G1, G0", "in", "gain code, binary, VDD-level logic"),
-            ("IBIAS", "in", "reference: 1.0 µA pulled out of the pin"),
-            ("OUTP, OUTN", "out", "OUTP − OUTN = G·(INP − INN); each for 2 pF (the ADC)"),
+            ("PD", "in", "1 = power down, VDD-level logic; the reference may be off while PD is high"),
+            ("IBIAS", "in", "reference: 1.0 µA pulled out of the pin (held at VDD in power-down)"),
+            ("OUTP, OUTN", "out", "OUTP − OUTN = G·(INP − INN); each for 2 pF (the ADC); at VDD "
+             "through R_L in power-down"),
             ("sequencer: TCK, RST_N, TEST, GAIN[2:0]", "in",
              "tester clock, asynchronous reset (active low), test mode, gain code in normal use"),
             ("sequencer: G[2:0], TSEL, STROBE", "out", "to the IP's G2..G0 and TSEL; STROBE marks code 0")]:
@@ -485,13 +512,28 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     add("")
     idd = need(vals, "supply_current")[0][1]
     cw, cwhere = crossing_worst(crossings, "supply_current")
+    temps = (-10.0, 70.0)
+    bias_idd = {(c, t): deck_figures(run, "bias", f"{c}_temp_{t}", "idd_ua")[0]
+                for c in CORNERS for t in temps}
+    bw_key = max(bias_idd, key=bias_idd.get)
     add("## Supply current")
     add("")
     add(f"{idd:.2f} µA at tt, 1.8 V, 27 °C, everything from VDD including the 1.0 µA reference "
-        f"(idd bench) {X}. The most at any crossing of the ranges: {cw:.1f} µA at {cwhere} "
-        f"(`make crossings`, {crossings}) [extracted core]; the output branches hold OUT at VDD/2, "
-        "so their current goes as VDD / R_L.")
+        f"(idd bench) {X}. At every corner at both temperature ends, after a normal power-up "
+        f"(bias bench, mean over the last 50 µs of its run) {X}:")
     add("")
+    add("| corner | " + " | ".join(f"{t:g} °C" for t in temps) + " |")
+    add("|---|" + "---|" * len(temps))
+    for c in CORNERS:
+        add(f"| {c} | " + " | ".join(f"{bias_idd[(c, t)]:.2f} µA" for t in temps) + " |")
+    add("")
+    add(f"The most: {bias_idd[bw_key]:.2f} µA at {bw_key[0]}, {bw_key[1]:g} °C; at the crossings "
+        f"of the ranges {cw:.1f} µA at {cwhere} (`make crossings`, {crossings}) [extracted core]. "
+        "The output branches hold OUT at VDD/2, so their current goes as VDD / R_L, and the "
+        "resistor-set bias branches as 1/R: the fast corner with low resistors at 1.98 V draws "
+        "the most.")
+    add("")
+    add_power_down(add, vals, run, X, idd)
     off = need(vals, "offset_sigma")[0][1]
     add("## Offset")
     add("")
@@ -510,7 +552,11 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
         f"{min(v for _, v in pm):.1f}°; active cascodes ≥ {min(v for _, v in apm):.1f}°; output "
         f"common-mode replica ≥ {min(v for _, v in rpm):.1f}° (loop bench) {X}. Start-up from the "
         f"supply ramp's end to both outputs within 10 mV: ≤ {max(v[0] for v in st.values()):.2f} µs "
-        f"(startup bench). Least V_DS − V_DSsat of the node-A window: "
+        f"(startup bench); once the bias runs, the start-up device carries at most "
+        f"{max(v for _, v in need(vals, 'startup_release')) * 1e3:.1f} pA and the PMOS cascodes on "
+        f"vbpc keep at least {min(v for _, v in need(vals, 'bias_cascode_margin')):.1f} mV above "
+        f"V_DSsat, at every corner at −10 and 70 °C (bias bench). Least V_DS − V_DSsat of the "
+        f"node-A window: "
         + ", ".join(f"{c} {hm[c][0]:.1f} mV" for c in CORNERS) + " (headroom bench).")
     add("")
 
@@ -595,6 +641,68 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     add("![the drawn core](kg_core.png)")
     add("")
     return "\n".join(L)
+
+
+FRAME_HZ = 100.0          # the example duty-cycled frame: 100 frames a second,
+WINDOWS = 4               # four receive windows a frame,
+WINDOW_S = 50e-6          # each 50 us long and preceded by its wake-up
+
+
+def add_power_down(add, vals, run: Path, X: str, idd_tt: float) -> None:
+    """The power-down section: the current with PD high, the outputs and inputs then, the
+    wake-up per corner and code, and the average current of an example frame (a calculation)."""
+    temps = (-10.0, 70.0)
+    ipd = at_temps(vals, "pd_current")
+    diff = at_temps(vals, "pd_outputs")
+    iin = at_temps(vals, "pd_input_current")
+    wake = per_corner(vals, "wake_time")
+    for c in CORNERS:
+        if len(wake[c]) != 2:
+            raise DatasheetError(f"wake_time at {c}: {len(wake[c])} values, not 2 (codes 0, 7)")
+    add("## Power-down and wake-up")
+    add("")
+    add("PD = 1 powers the IP down: every bias line is pulled to the rail that turns its devices "
+        "off, the boost nodes are clamped to VSS and the start-up is held off; the reference "
+        "current may be off (IBIAS is then held at VDD; a reference left running draws its 1 µA "
+        "from VDD through the IP). Both outputs go to VDD through R_L. Nothing is in series with "
+        "the signal path. In test mode PD is low.")
+    add("")
+    add(f"Supply current with PD high and the reference off, from a transient (pd bench: PD rises "
+        f"at 20 µs, mean over 300–400 µs) {X}:")
+    add("")
+    add("| corner | " + " | ".join(f"{t:g} °C" for t in temps) + " |")
+    add("|---|" + "---|" * len(temps))
+    for c in CORNERS:
+        add(f"| {c} | " + " | ".join(f"{ipd[(c, t)]:.2f} nA" for t in temps) + " |")
+    add("")
+    add(f"In power-down the outputs differ by at most {max(diff.values()):.4f} mV, and INP, INN "
+        f"and TIN draw at most {max(iin.values()) * 1e3:.0f} pA (pd bench, every corner at both "
+        f"temperature ends) {X}.")
+    add("")
+    add(f"Wake-up: PD falls and the reference current starts at the same edge; the time until "
+        f"both outputs are within 1 mV of their settled values, read from the end of the same run "
+        f"(wake bench) {X}:")
+    add("")
+    add("| corner | code 0 | code 7 |")
+    add("|---|---|---|")
+    for c in CORNERS:
+        add(f"| {c} | {wake[c][0]:.1f} µs | {wake[c][1]:.1f} µs |")
+    add("")
+    tw_tt = max(wake["tt"])
+    tw = max(max(v) for v in wake.values())
+    on = WINDOWS * FRAME_HZ
+    for label, t_w, i_on, i_pd in (
+            ("at tt", tw_tt, idd_tt, max(ipd[("tt", t)] for t in temps) * 1e-3),
+            ("with the worst wake-up of any corner, the tt supply and the most power-down "
+             "current of any corner", tw, idd_tt, max(ipd.values()) * 1e-3)):
+        duty = on * (t_w + WINDOW_S)
+        avg = duty * i_on + (1 - duty) * i_pd
+        add(f"- Example frame, {label} [calculation from the figures above]: {FRAME_HZ:g} Hz, "
+            f"{WINDOWS} receive windows of {WINDOW_S * 1e6:g} µs each preceded by its wake-up of "
+            f"{t_w:.1f} µs: on {duty * 100:.2f} % of the time at {i_on:.2f} µA (the supply current "
+            f"taken over the whole wake-up as well), {i_pd * 1e3:.2f} nA otherwise: "
+            f"{avg:.3f} µA on average.")
+    add("")
 
 
 def test_mode(run: Path, vdd: float):

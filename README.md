@@ -29,9 +29,27 @@ each size beside the device; `doc/design-notes.md` has the reasons that took run
                                  VDD ─I_f─ fb     active cascode MA holds x; Mc_cas/Mc copy Mg (k = 1/2)
  G2..G0 ── kg_dec ── s0..s7 (one-hot, switch gates)
  IBIAS ─── kg_bias ── vbp vbn vbpc vbn2 vg1 vcf vcf2 vb3 (start-up on vbpc); I_cm sinks on OUTP, OUTN
-           kg_cmrep ── replica load 2·R_L, amplifier: vrep so that OUT sits at VDD/2
+ PD ──────┴─ power-down: each bias line to its off rail, g3a/g3b clamped, start-up held off
+           kg_cmrep ── replica load 2·R_L, amplifier: vrep so that OUT sits at VDD/2 (PD opens its divider)
  VDD ──R_L (108 units)── OUTP/OUTN ── Mc_cas ── Mc ;  I_cm        OUTP − OUTN = G·(INP − INN)
 ```
+
+Pins of `kedgegain` (`circuit/kedgegain.spice`):
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62–1.98 V |
+| INP | in | signal from the TIA: 0.32 V ± 30 mV common mode, ≤ 0.25 Vpp |
+| INN | in | the TIA's reference level (the pair's other input) |
+| TIN | in | tester input, selected when TSEL = 1 |
+| TSEL | in | 1 = tester input (from the sequencer) |
+| G2, G1, G0 | in | gain code, binary, VDD-level logic; gain = −2 + 2·code dB |
+| PD | in | 1 = power down, VDD-level logic; the reference may be off while PD is high |
+| IBIAS | in | reference: 1.0 µA pulled out of the pin (held at VDD in power-down) |
+| OUTP, OUTN | out | OUTP − OUTN = G·(INP − INN); each for 2 pF (the ADC); at VDD through R_L in power-down |
+
+The test sequencer `kedgegain_seq` (`rtl/kedgegain_seq.sv`) has TCK, RST_N, TEST, GAIN[2:0] in
+and G[2:0], TSEL, STROBE out, to the IP's G2..G0 and TSEL; it does not drive PD.
 
 The drawn core `kg_core` (`circuit/kg_core.spice`, `layout/kg_core.py`) holds kg_lshift,
 kg_boost, kg_switch, kg_degen and kg_mirror with the wiring between them. Parents:

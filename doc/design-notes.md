@@ -493,8 +493,9 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     gates at VSS, set its own current, and in strong inversion at cold and high supply it gave
     more than the ≈ 0.5 µA that the 2/8 pull-down on vbn can sink; the startup bench compares
     with an operating point that lands in the same state, so no row saw it. Fix (kg_bias): st's
-    pull-up is Pq, an uncascoded copy of the reference at 1/16 of a unit (pfet_01v8 1/8 on
-    IBIAS, ≈ 30 nA once the bias runs), against Nq, a copy of the vbn diode (2/8, ≈ 0.5 µA):
+    pull-up is Pq, an uncascoded copy of the reference at 1/16 of a unit's W/L (pfet_01v8 1/8
+    on IBIAS; 84–90 nA once the bias runs, with its V_SD near VDD), against Nq, a copy of the
+    vbn diode (2/8, ≈ 0.5 µA):
     both follow the same reference, so the ratio holds at every corner, temperature and supply.
     With no current the reference pulls IBIAS low, so Pq conducts while vbn is 0 and Xsu starts
     the bias. New bench `bias` (supply and reference ramped from zero, no operating point

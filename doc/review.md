@@ -1,7 +1,7 @@
-# Review table: findings R1–R10 and W1–W5
+# Review table: findings R1–R10, W1–W5 and X1–X5
 
-The findings of the plan's design review (R1–R10) and of the review of the first landing
-(W1–W5), and what closes each. Unless another run is named, figures are from the whole
+The findings of the plan's design review (R1–R10), of the review of the first landing
+(W1–W5) and of the review of the drawn, signed-off circuit (X1–X5), and what closes each. Unless another run is named, figures are from the whole
 `signoff run signoff/kedgegain.toml` of 2026-12-23 at the five locked corners, with the core
 (kg_core: the level shifter, boost, mirror, switches and string of both sides) as extracted from
 its layout (C only) and the rest (input selector, decoder, bias, output common-mode replica) on
@@ -25,6 +25,11 @@ The core's own checks are from `signoff run signoff/kg_core.toml` of the same da
 | W3 the benches never reach the input common-mode range | gain and THD benches also at input common mode 0.29 and 0.35 V (project rows gain_error_cm, thd_cm) | gain error −0.095 dB worst (fs_hot, vcm 0.29); THD −57.7 dBc worst (fs_hot, vcm 0.29) | met |
 | W4 noise paths misread or missing | the budget with the outer-section term (design notes § 2: transimpedance ≈ 0.88 MΩ at tt, 1.02 MΩ at fs_hot); a cited Hooge estimate of the poly resistors' 1/f noise (§ 2.1), kept out of the signed figure | 0.2–7 µVrms of resistor 1/f at tt against 214 µVrms | done as asked; the estimate is a bound, not a simulation |
 | W5 a second floor under fb | MA as 3 × nfet_01v8_lvt 5/1 at ~0.7 µA; headroom bench prints Mcas and x | x 0.334–0.450 V; Mcas margin 68 mV at fs_hot (least), 174–488 mV elsewhere | met with margin; x stays above W5's 0.15–0.2 V, which would need a level shift that the window at sf_cold has no room for |
+| X1 the bias start-up never released at ff, −10 °C, 1.98 V | bias bench (`benches/bias.sp`: supply and reference ramped from zero, no operating point first; the start-up device's current and the vbpc cascodes' room read on probe copies), rows startup_release and bias_cascode_margin at every corner at −10 and 70 °C; design notes § 5 item 42 | XFIG1 | XSTAT1 |
+| X2 odd outer sections at codes 5 and 7 turn supply and common mode into differential output | the review's figures (VDD to OUTP − OUTN at 1 kHz, code 7, nominal: −41 dB at sf_cold, −44 ss_cold, −56 fs_hot, −67 tt; codes 0, 4, 6 below −100 dB); core_symmetry −54.6 dB at ss_cold (kg_core run) | not rerun here; the string is unchanged | open: later work on the string (equal outer sections at every code), in `signoff/pending` as review-X2 |
+| X3 the sequencer's outputs unknown in normal use | seq bench (`benches/seq/`): a power-up case on a second instance, TEST low from time 0, no TCK edge, RST_N pulsed, GAIN through the eight codes; design notes § 5 item 41 | XFIG3 | XSTAT3 |
+| X4 the output's drive not stated | track bench (`benches/track.sp`): a sampler of 1, 2 and 4 pF reset to VSS and switched onto each output at +12 dB and full swing; R_out by AC; row track_time | XFIG4 | XSTAT4 |
+| X5 replicas drawn differently from their originals | the review's estimate (R_d ≈ 3 % and R1 ≈ 6 % above their single-piece replicas R_r and R1r; not simulated) | kg_bias is not drawn yet | open: later work (kg_bias drawn, each replica from the same pieces as its original), in `signoff/pending` as review-X5 |
 
 Further checks made with the drawn core:
 
