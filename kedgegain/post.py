@@ -10,14 +10,17 @@
     python3 -m kedgegain.post startup --ramp 10e-6 --tstop 300e-6 [--tol 0.01]
     python3 -m kedgegain.post testpass RAW --f0 2000 --tstop T --vin-amp A --vdd V --tck P
                                    --settle S [--settle-tol 1e-3]
+    python3 -m kedgegain.post wakegain --tstop T --vdd V --wakes N [--codes 0 .. 7] [--f0 2000]
+                                   [--delay 50e-6] [--window 50e-6] [--settled-after 400e-6]
+                                   [--min-swing 0.01] [--gain-tol 1.0]
 
 Each figure is printed as 'name = number' (plain decimal, no unit), one a line; lines that start
 with '#' are readable notes, not figures. Any error (unreadable or short raw file, missing node,
 code order, NaN, too few periods, a figure that cannot be measured) prints a message on stderr
-and exits with status 1, so no figure is printed from a broken run. gain, step, bw, loop and
-startup read fixed file names from the current directory, where the bench wrote them, or from
-the folder given before the subcommand with --dir (signoff passes $SIGNOFF_DIR); thd and func
-read RAW there too when it is a relative name.
+and exits with status 1, so no figure is printed from a broken run. gain, step, bw, loop,
+startup and wakegain read fixed file names from the current directory, where the bench wrote
+them, or from the folder given before the subcommand with --dir (signoff passes $SIGNOFF_DIR);
+thd, func and testpass read RAW there too when it is a relative name.
 
 thd:  for each transient plot in RAW (one a code, e.g. written with appendwrite), in file order:
       thd_dbc of v(p) - v(n) over the whole periods after the first `--skip` of the record.
@@ -73,6 +76,27 @@ testpass: one transient in test mode: the sequencer's netlist drives TSEL and th
       --settle, or an output still outside the band at the period's end, is an error (the
       reading would include it). The reading and the fit leave out the window's stop, the
       first time point of the next code.
+wakegain: wakegain_<c>.raw for each code c, one transient to --tstop with v(pd), the G pins,
+      v(inp) v(inn) v(outp) v(outn), a tone of --f0 on the input. The record starts powered
+      down (PD above vdd/2) and ends awake; the wake-ups are PD's falling crossings of vdd/2
+      (linearly interpolated), and there must be exactly --wakes of them. The G pins must hold
+      code c through the record (threshold vdd/2). Each fit window is --window long and is
+      resampled on a uniform grid (linear interpolation; ngspice's uneven steps weight no part
+      of it more); over it, by least squares,
+          v(outp) - v(outn) = g * (v(inp) - v(inn)) + offset.
+      For wake-up k (PD falling at t_k), g_wake(k) is the fit over the window from
+      t_k + --delay; PD must stay low to that window's end. g_settled(k) is the same fit over
+      a window a whole number of tone periods later (so at the same phase of the tone: a fit
+      over part of a period reads the output's small phase lag as a gain change, a different
+      one at each phase), the first such one that starts at least --settled-after after the
+      last wake-up; it must end inside the record. Per code, in the order given,
+          wake_gain_err_db = max over k of | 20 log10( g_wake(k) / g_settled(k) ) |
+      with a note line for each wake-up (edge time and tone phase, both windows, both gains,
+      the input's swing and the error) and one with the settled gains at the wake-ups'
+      phases. Refused: a window with fewer than WAKE_MIN_POINTS time points, an input whose
+      swing (max - min) in a window is under --min-swing volts, g <= 0 (the output not in
+      phase with the input), and a settled gain more than --gain-tol dB from the code's
+      nominal -2 + 2c dB (a wrong node, input and output swapped, or another code run).
 """
 
 from __future__ import annotations
@@ -427,6 +451,149 @@ def cmd_testpass(args, out: list[str]) -> None:
         _emit(out, "gain_err_db", float(err))
 
 
+WAKE_MIN_POINTS = 20       # time points of the raw file that each wakegain fit window must hold
+WAKE_GRID = 501            # uniform points each wakegain fit window is resampled on
+
+
+def _crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[list[float], list[float]]:
+    """Times where v crosses `level` (linear interpolation between the two points around each
+    crossing): (falling, rising). A point at the level counts as below it."""
+    high = v > level
+    falls, rises = [], []
+    for i in np.flatnonzero(high[1:] != high[:-1]):
+        t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
+        tc = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)) if v1 != v0 else float(t1)
+        (falls if high[i] else rises).append(tc)
+    return falls, rises
+
+
+def _line_fit(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, start: float,
+              length: float) -> tuple[float, float, float]:
+    """Least-squares fit vout = g * vin + offset over [start, start + length], resampled on
+    WAKE_GRID uniform points: (g, swing of vin there (max - min), rms residual)."""
+    stop = start + length
+    if start < t[0] or stop > t[-1]:
+        raise measure.MeasureError(f"the window {start * 1e6:.6g} .. {stop * 1e6:.6g} us is "
+                                   f"outside the record ({t[0] * 1e6:.6g} .. "
+                                   f"{t[-1] * 1e6:.6g} us)")
+    n = int(np.count_nonzero((t >= start) & (t <= stop)))
+    if n < WAKE_MIN_POINTS:
+        raise measure.MeasureError(f"the window {start * 1e6:.6g} .. {stop * 1e6:.6g} us holds "
+                                   f"{n} time points, fewer than {WAKE_MIN_POINTS}")
+    tg = np.linspace(start, stop, WAKE_GRID)
+    x = np.interp(tg, t, vin)
+    y = np.interp(tg, t, vout)
+    basis = np.column_stack([x, np.ones_like(x)])
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    resid = y - basis @ coef
+    return float(coef[0]), float(x.max() - x.min()), float(np.sqrt(np.mean(resid ** 2)))
+
+
+def cmd_wakegain(args, out: list[str]) -> None:
+    for name in ("delay", "window", "settled_after", "min_swing", "gain_tol"):
+        measure._scalar(name, getattr(args, name))
+    if args.wakes < 1:
+        raise measure.MeasureError(f"--wakes must be at least 1, got {args.wakes}")
+    if args.settled_after < args.delay + args.window:
+        raise measure.MeasureError("--settled-after must be at least --delay + --window, so "
+                                   "that the last wake-up's own window is not its reference")
+    half = args.vdd / 2.0
+    period = 1.0 / args.f0
+    for c in args.codes:
+        path = f"wakegain_{c}.raw"
+        plots = _transients(path, args.tstop)
+        if len(plots) != 1:
+            raise rawfile.RawFileError(f"{path}: expected one transient, found {len(plots)}")
+        plot = plots[0]
+
+        def vec(node):
+            name = node.strip().lower()
+            if not name.startswith(("v(", "i(")):
+                name = f"v({name})"
+            return measure._array(f"{path}: {name}", np.real(_vector(plot, name, path)))
+
+        t = measure._array(f"{path}: time", np.real(plot["time"]))
+        if np.any(np.diff(t) < 0):
+            raise rawfile.RawFileError(f"{path}: time goes backwards")
+        pd = vec(args.pd_node)
+        for bit, node in zip((2, 1, 0), args.g_nodes):
+            level = vec(node) > half
+            want = bool((c >> bit) & 1)
+            if not np.all(level == want):
+                raise measure.MeasureError(f"{path}: G{bit} ({node}) is not held "
+                                           f"{'high' if want else 'low'} through the record: "
+                                           f"not code {c}")
+        vin = vec(args.in_nodes[0]) - vec(args.in_nodes[1])
+        vout = vec(args.out_nodes[0]) - vec(args.out_nodes[1])
+        if not pd[0] > half:
+            raise measure.MeasureError(f"{path}: PD is low at the record's start: the run does "
+                                       f"not start powered down")
+        if pd[-1] > half:
+            raise measure.MeasureError(f"{path}: PD is high at the record's end: no last awake "
+                                       f"stretch for the settled gain")
+        falls, rises = _crossings(t, pd, half)
+        if len(falls) != args.wakes:
+            raise measure.MeasureError(f"{path}: {len(falls)} PD falling edges, not "
+                                       f"{args.wakes}")
+        settled_from = falls[-1] + args.settled_after
+        errors, settled = [], []
+        for k, tf in enumerate(falls):
+            ws = tf + args.delay
+            later = [r for r in rises if r > tf]
+            if later and later[0] < ws + args.window:
+                raise measure.MeasureError(
+                    f"{path}: PD rises {(later[0] - tf) * 1e6:.6g} us after wake-up {k + 1}, "
+                    f"before its window ends ({(args.delay + args.window) * 1e6:.6g} us)")
+            n = math.ceil((settled_from - ws) * args.f0 - 1e-9)
+            ss = ws + n * period
+            if ss + args.window > t[-1]:
+                raise measure.MeasureError(
+                    f"{path}: the last awake stretch is too short: wake-up {k + 1}'s settled "
+                    f"window would end at {(ss + args.window) * 1e6:.6g} us, after the record's "
+                    f"end ({t[-1] * 1e6:.6g} us)")
+            fits = {}
+            for what, start in (("wake", ws), ("settled", ss)):
+                try:
+                    g, swing, rms = _line_fit(t, vin, vout, start, args.window)
+                except measure.MeasureError as exc:
+                    raise measure.MeasureError(f"{path}: wake-up {k + 1}, {what} fit: "
+                                               f"{exc}") from None
+                if swing < args.min_swing:
+                    raise measure.MeasureError(
+                        f"{path}: wake-up {k + 1}, {what} window from {start * 1e6:.6g} us: the "
+                        f"input swings {swing * 1e3:.4g} mV, under --min-swing "
+                        f"{args.min_swing * 1e3:.4g} mV: too little for the fit")
+                if not g > 0:
+                    raise measure.MeasureError(
+                        f"{path}: wake-up {k + 1}, {what} window from {start * 1e6:.6g} us: "
+                        f"g = {g:.6g}: the output is not in phase with the input (outputs "
+                        f"swapped, or no output)")
+                fits[what] = (start, g, swing, rms)
+            g_s = fits["settled"][1]
+            nominal = -2.0 + 2.0 * c
+            if abs(20.0 * math.log10(g_s) - nominal) > args.gain_tol:
+                raise measure.MeasureError(
+                    f"{path}: settled gain {20.0 * math.log10(g_s):.4f} dB is more than "
+                    f"{args.gain_tol:g} dB from code {c}'s {nominal:g} dB (a wrong node, input "
+                    f"and output swapped, or another code)")
+            err = 20.0 * math.log10(fits["wake"][1] / g_s)
+            errors.append(err)
+            settled.append(g_s)
+            phase = (tf * args.f0 % 1.0) * 360.0
+            (w0, g_w, sw_w, rms_w), (s0, _, sw_s, rms_s) = fits["wake"], fits["settled"]
+            _note(out, f"code {c} wake-up {k + 1}: PD falls at {tf * 1e6:.4f} us ({phase:.1f} "
+                       f"deg of the tone, t f0 mod 1); wake window {w0 * 1e6:.2f} us: g "
+                       f"{g_w:.6f}, input swing {sw_w * 1e3:.2f} mV, rms residual "
+                       f"{rms_w * 1e6:.1f} uV; settled window {s0 * 1e6:.2f} us: g {g_s:.6f}, "
+                       f"input swing {sw_s * 1e3:.2f} mV, rms residual {rms_s * 1e6:.1f} uV; "
+                       f"error {err:+.3e} dB")
+        spread = 20.0 * math.log10(max(settled) / min(settled))
+        _note(out, f"code {c}: settled gains at the wake-ups' phases "
+                   f"{', '.join(f'{20.0 * math.log10(g):.5f}' for g in settled)} dB (spread "
+                   f"{spread:.5f} dB, the output's phase lag as a partial-period fit reads it)")
+        _emit(out, "wake_gain_err_db", max(abs(e) for e in errors))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m kedgegain.post", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -496,6 +663,31 @@ def main(argv=None) -> int:
     p.add_argument("--tsel-node", default="tsel")
     p.add_argument("--strobe-node", default="strobe")
     p.set_defaults(run=cmd_testpass)
+    p = sub.add_parser("wakegain", help="gain right after each wake-up against the settled "
+                                        "gain, from wakegain_<c>.raw")
+    p.add_argument("--codes", nargs="+", type=int, default=list(range(8)))
+    p.add_argument("--f0", type=float, default=2000.0, help="tone frequency, Hz (default 2000)")
+    p.add_argument("--tstop", type=float, required=True, help="transient stop time, s")
+    p.add_argument("--vdd", type=float, required=True, help="supply, V (pin threshold vdd/2)")
+    p.add_argument("--wakes", type=int, required=True,
+                   help="PD falling edges each record must hold")
+    p.add_argument("--delay", type=float, default=50e-6,
+                   help="from the PD edge to the start of the wake window, s (default 50e-6)")
+    p.add_argument("--window", type=float, default=50e-6,
+                   help="length of each fit window, s (default 50e-6)")
+    p.add_argument("--settled-after", type=float, default=400e-6,
+                   help="the settled windows start at least this long after the last PD edge, "
+                        "s (default 400e-6)")
+    p.add_argument("--min-swing", type=float, default=0.01,
+                   help="least swing (max - min) of the input in a window, V (default 0.01)")
+    p.add_argument("--gain-tol", type=float, default=1.0,
+                   help="settled gain's largest distance from the code's nominal, dB "
+                        "(default 1.0)")
+    p.add_argument("--pd-node", default="pd")
+    p.add_argument("--g-nodes", nargs=3, default=["g2", "g1", "g0"])
+    p.add_argument("--in-nodes", nargs=2, default=["inp", "inn"])
+    p.add_argument("--out-nodes", nargs=2, default=["outp", "outn"])
+    p.set_defaults(run=cmd_wakegain)
     args = ap.parse_args(argv)
     try:
         for name in ("f0", "tstop", "vin_amp", "vdd", "tol"):

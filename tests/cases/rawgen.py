@@ -185,3 +185,52 @@ def return_ratio(freq, a0: float, poles: list[float]) -> np.ndarray:
     for p in poles:
         t = t / (1 + 1j * f / p)
     return t
+
+
+# --------------------------------------------------------------------------- wake-up runs
+
+WAKE_NODES = ["time", "v(pd)", "v(g2)", "v(g1)", "v(g0)", "v(inp)", "v(inn)", "v(outp)",
+              "v(outn)"]
+
+
+def wake_run(code: int = 6, wakes: tuple[float, ...] = (10e-6, 350e-6, 690e-6),
+             awake: float = 150e-6, tstop: float = 1640e-6, f0: float = 2000.0,
+             vin_amp: float = 0.0625, vdd: float = 1.8, steps: list[float] | None = None,
+             step_len: float = 120e-6, lag: float = 0.0, vcm: float = 0.9,
+             tau: float = 2e-6, npoints: int = 12000, pins_code: int | None = None,
+             swap_outputs: bool = False, seed: int = 5) -> RawPlot:
+    """A synthetic wakegain record: PD high from t = 0, falling (5 ns edges) at each entry of
+    `wakes` and rising `awake` later after every wake-up but the last; the G pins at
+    `pins_code` (default `code`); a tone vin_amp sin(2 pi f0 t) on INP over 0.32 V, INN at
+    0.32 V. Powered down, both outputs sit at vdd. Awake, OUTP/OUTN = vcm' +/- vd/2, where the
+    common mode vcm' falls from vdd to vcm with time constant tau after the edge, and
+    vd = g(t) (1 - exp(-(t - t_k) / tau)) vin_amp sin(2 pi f0 (t - lag)), with
+    g = 10^((-2 + 2 code) / 20) (1 + steps[k]) for step_len after wake-up k, and the nominal
+    gain after that (and in the last stretch's later part)."""
+    steps = [0.0] * len(wakes) if steps is None else steps
+    pins_code = code if pins_code is None else pins_code
+    edge = 5e-9
+    t = ngspice_like_time(tstop, npoints, seed=seed)
+    pd = np.full_like(t, vdd)
+    for k, tw in enumerate(wakes):
+        pd = pd - vdd * np.clip((t - tw) / edge, 0.0, 1.0)
+        if k < len(wakes) - 1:
+            pd = pd + vdd * np.clip((t - tw - awake) / edge, 0.0, 1.0)
+    g_nom = 10 ** ((-2 + 2 * code) / 20)
+    outp, outn = np.full_like(t, vdd), np.full_like(t, vdd)
+    for k, tw in enumerate(wakes):
+        stop = tw + awake if k < len(wakes) - 1 else np.inf
+        on = (t >= tw) & (t < stop)
+        ts = t[on] - tw
+        g = np.where(ts < step_len, g_nom * (1.0 + steps[k]), g_nom)
+        vd = g * (1.0 - np.exp(-ts / tau)) * vin_amp * np.sin(2 * np.pi * f0 * (t[on] - lag))
+        cm = vcm + (vdd - vcm) * np.exp(-ts / tau)
+        outp[on], outn[on] = cm + vd / 2, cm - vd / 2
+    if swap_outputs:
+        outp, outn = outn, outp
+    data = {"time": t, "v(pd)": pd, "v(inp)": 0.32 + tone(t, vin_amp, f0, phase=0.0),
+            "v(inn)": np.full_like(t, 0.32), "v(outp)": outp, "v(outn)": outn}
+    for bit in (2, 1, 0):
+        data[f"v(g{bit})"] = np.full_like(t, vdd * ((pins_code >> bit) & 1))
+    return RawPlot(PLOT_TRAN, [(n, "time" if n == "time" else "voltage") for n in WAKE_NODES],
+                   data)

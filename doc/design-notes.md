@@ -471,3 +471,18 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
 40. **STROBE read at the next code's edge.** The first test-pass reader included the sample at
     the clock edge that ends the code-0 period. Fix: STROBE is checked away from both edges and
     each reading window leaves out its stop point.
+41. **Trapezoidal ringing on the input pins after each wake-up** (wakegain bench, tt, first run).
+    INP and INN (1 kΩ into the pin's capacitance, a time constant far under the 0.25 µs step)
+    alternated from point to point by up to 0.4 mV for tens of microseconds after a PD edge:
+    the trapezoidal rule's undamped mode of a stiff node, not the circuit (the outputs, filtered,
+    did not show it). The fit read it as up to 0.0013 dB of wake-up gain error (code 0, second
+    wake-up) and raised the window's residual from 9 to 56 µV. Fix: `.option method=gear` in
+    benches/wakegain.sp; every code then reads under 10⁻⁷ dB.
+42. **A fit over part of a tone period reads the output's phase lag as gain.** At 2 kHz the
+    output lags the input by a fraction of a degree (the output pole and the boost loop); a
+    least-squares fit of output against input over 50 µs (36° of the tone) reads
+    g·(cos φ + sin φ·tan θ), θ the window's phase: the settled gains at the three wake-up phases
+    of the wakegain bench spread 0.19 dB (code 0) to 0.36 dB (code 7), seven times the 0.05 dB
+    row. Fix: each settled window is the wake window moved by a whole number of tone periods
+    (kedgegain.post wakegain), so both fits see the same phase and the lag cancels in their
+    ratio.
