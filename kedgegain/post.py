@@ -10,12 +10,14 @@
     python3 -m kedgegain.post startup --ramp 10e-6 --tstop 300e-6 [--tol 0.01]
     python3 -m kedgegain.post testpass RAW --f0 2000 --tstop T --vin-amp A --vdd V --tck P
                                    --settle S [--settle-tol 1e-3]
+    python3 -m kedgegain.post track --tstop T --vdd V [--caps 1p 2p 4p] [--full-scale 1.0]
+                                   [--bits 10] [--f-rout 1000]
 
 Each figure is printed as 'name = number' (plain decimal, no unit), one a line; lines that start
 with '#' are readable notes, not figures. Any error (unreadable or short raw file, missing node,
 code order, NaN, too few periods, a figure that cannot be measured) prints a message on stderr
 and exits with status 1, so no figure is printed from a broken run. gain, step, bw, loop and
-startup read fixed file names from the current directory, where the bench wrote them, or from
+startup, track read fixed file names from the current directory, where the bench wrote them, or from
 the folder given before the subcommand with --dir (signoff passes $SIGNOFF_DIR); thd and func
 read RAW there too when it is a relative name.
 
@@ -73,6 +75,31 @@ testpass: one transient in test mode: the sequencer's netlist drives TSEL and th
       --settle, or an output still outside the band at the period's end, is an error (the
       reading would include it). The reading and the fit leave out the window's stop, the
       first time point of the next code.
+track: a SAR ADC's sampler on each output, reset to VSS and then switched on for the track
+      phase. track_<cap>.raw for each --caps entry, in the order given (the bench's sampling
+      capacitors, default 1p 2p 4p): one transient to --tstop with v(rst1) and v(trk1) (the
+      reset and track gates of the sampler unit read), v(outp), v(outn), and v(sp1), v(sn1)
+      (that unit's capacitor top plates on OUTP and OUTN). With vd = v(outp) - v(outn) and
+      vs = v(sp1) - v(sn1):
+          t_on  = the time v(trk1) rises through vdd/2 (low at the record's start, one rising
+                  crossing, high at its end); v(rst1) must be high at the start and below
+                  vdd/2 from t_on - --gap on (the reset is off before the track gate opens)
+          true  = mean of vd over [t_on - --pre, t_on - --gap], the undisturbed output
+          LSB   = --full-scale / 2^--bits   (full scale: the differential output's whole range)
+          t_s   = measure.settle_time(vs from t_on on, true, LSB / 2)
+      and  track_<cap>_us = (t_s - t_on) in us  is printed for each cap. Refused: vd moving by
+      more than LSB / 4 (peak to peak) in the window before t_on (not steady), a true value
+      outside half the full scale +/- 10 % (the bench drives the top of the range: a swapped
+      node, a wrong sign or another code), a top plate more than --reset-tol from VSS in that
+      window (not reset, or a node swapped), vs outside the band at the record's end (never
+      settles), or settling within --hold of the record's end (the record does not show vs
+      staying there). A note line gives true, LSB / 2 and each output's lowest point.
+      Then rout_p.raw and rout_n.raw, AC plots of a current injected into OUTP (OUTN) through
+      a 0 V sense source: v(outp) and i(vinjp) (v(outn), i(vinjn)). For each output,
+          Z = v(out) / i(inj)  at --f-rout,  |Z| = 10^(gain_db / 20) (measure.gain_db),
+      whose phase must be within 90 deg of 0 (a passive output: a flipped injection or sense
+      source stops the run); a note line gives both, and  rout_kohm = max(|Z_p|, |Z_n|) / 1e3
+      (measure.worst) is printed once.
 """
 
 from __future__ import annotations
@@ -427,6 +454,140 @@ def cmd_testpass(args, out: list[str]) -> None:
         _emit(out, "gain_err_db", float(err))
 
 
+TRACK_DRIVE_TOLERANCE = 0.10   # relative; the true differential output against full scale / 2
+TRACK_STEADY_LSB = 0.25        # peak-to-peak of vd before the sampler connects, in LSB
+
+
+def _rising(t: np.ndarray, v: np.ndarray, level: float, name: str) -> float:
+    """The time v rises through `level`: v must start below it, cross it upward once and end
+    above it; linear interpolation between the two time points around the crossing."""
+    above = v > level
+    if above[0]:
+        raise measure.MeasureError(f"{name} is high at the record's start")
+    if not above[-1]:
+        raise measure.MeasureError(f"{name} never rises (or falls again) before the end")
+    ups = np.flatnonzero(~above[:-1] & above[1:])
+    downs = np.flatnonzero(above[:-1] & ~above[1:])
+    if ups.size != 1 or downs.size != 0:
+        raise measure.MeasureError(f"{name} crosses vdd/2 {ups.size + downs.size} times, not "
+                                   f"once upward")
+    i = int(ups[0])
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def _track_time(path: str, args, lsb: float, out: list[str]) -> float:
+    """Track time of one sampling capacitor's record, in seconds (see the module's docstring)."""
+    plots = _transients(path, args.tstop)
+    if len(plots) != 1:
+        raise rawfile.RawFileError(f"{path}: expected one transient, found {len(plots)}")
+    plot = plots[0]
+    t = measure._array("time", np.real(plot["time"]))
+    if np.any(np.diff(t) < 0):
+        raise rawfile.RawFileError(f"{path}: time is not monotonic")
+    vec = {n: measure._array(n, np.real(_vector(plot, f"v({n})", path)))
+           for n in ("rst1", "trk1", "outp", "outn", "sp1", "sn1")}
+    half = args.vdd / 2.0
+    try:
+        t_on = _rising(t, vec["trk1"], half, "the track gate v(trk1)")
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{path}: {exc}") from None
+    t_pre, t_gap = t_on - args.pre, t_on - args.gap
+    if t_pre < t[0]:
+        raise measure.MeasureError(f"{path}: the track gate opens at {t_on * 1e6:.6g} us, less "
+                                   f"than --pre ({args.pre * 1e6:.3g} us) after the start")
+    if not vec["rst1"][0] > half:
+        raise measure.MeasureError(f"{path}: the reset gate v(rst1) is low at the start: the "
+                                   f"capacitor was not reset")
+    if np.any(vec["rst1"][t >= t_gap] > half):
+        raise measure.MeasureError(f"{path}: the reset gate v(rst1) is still high within "
+                                   f"{args.gap * 1e9:.3g} ns of the track gate's edge, or later")
+    pre = (t >= t_pre) & (t <= t_gap)
+    if int(np.count_nonzero(pre)) < 2:
+        raise measure.MeasureError(f"{path}: fewer than 2 time points before the sampler "
+                                   f"connects")
+    vd = vec["outp"] - vec["outn"]
+    vs = vec["sp1"] - vec["sn1"]
+    true = float(np.mean(vd[pre]))
+    swing = float(np.ptp(vd[pre]))
+    if swing > TRACK_STEADY_LSB * lsb:
+        raise measure.MeasureError(
+            f"{path}: v(outp) - v(outn) moves by {swing * 1e3:.4g} mV before the sampler "
+            f"connects (more than {TRACK_STEADY_LSB:g} LSB): the output is not steady")
+    drive = args.full_scale / 2.0
+    if abs(true - drive) > TRACK_DRIVE_TOLERANCE * drive:
+        raise measure.MeasureError(
+            f"{path}: v(outp) - v(outn) = {true:.6g} V before the sampler connects, not within "
+            f"{TRACK_DRIVE_TOLERANCE:.0%} of half the full scale ({drive:.6g} V): outputs "
+            f"swapped, or not at full scale")
+    for n in ("sp1", "sn1"):
+        worst_v = float(np.max(np.abs(vec[n][pre])))
+        if worst_v > args.reset_tol:
+            raise measure.MeasureError(
+                f"{path}: v({n}) is {worst_v * 1e3:.4g} mV from VSS before the sampler "
+                f"connects (more than --reset-tol): the capacitor was not reset, or a node "
+                f"is swapped")
+    i_on = int(np.searchsorted(t, t_on, side="left"))
+    try:
+        t_s = measure.settle_time(t[i_on:], vs[i_on:], true, lsb / 2.0)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{path}: the sampled voltage never settles to within "
+                                   f"half an LSB: {exc}") from None
+    if t_s > t[-1] - args.hold:
+        raise measure.MeasureError(
+            f"{path}: the sampled voltage settles at {t_s * 1e6:.6g} us, within --hold "
+            f"({args.hold * 1e6:.3g} us) of the record's end: the record does not show it "
+            f"staying within half an LSB")
+    post_on = t >= t_on
+    _note(out, f"{path}: true {true:.6f} V, LSB/2 {lsb / 2 * 1e3:.4f} mV, track gate at "
+               f"{t_on * 1e6:.6g} us; lowest outp {float(vec['outp'][post_on].min()):.4f} V, "
+               f"outn {float(vec['outn'][post_on].min()):.4f} V")
+    return t_s - t_on
+
+
+def _rout(side: str, f0: float) -> tuple[float, float]:
+    """|Z| in ohms and its phase in degrees at f0 from rout_<side>.raw."""
+    path = f"rout_{side}.raw"
+    plot = _one_plot(path, "frequency")
+    freq = np.real(plot["frequency"])
+    v = _vector(plot, f"v(out{side})", path)
+    i = _vector(plot, f"i(vinj{side})", path)
+    try:
+        phase = measure.gain_phase_deg(freq, v, i, f0)
+        z = 10.0 ** (measure.gain_db(freq, v, i, f0) / 20.0)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{path}: {exc}") from None
+    if abs(phase) > MAX_PHASE_DEG:
+        raise measure.MeasureError(
+            f"{path}: the output impedance's phase is {phase:.1f} deg at {f0:g} Hz, not near "
+            f"0: the injection or its sense source is flipped")
+    return z, phase
+
+
+def cmd_track(args, out: list[str]) -> None:
+    for name in ("full_scale", "pre", "gap", "hold", "reset_tol", "f_rout"):
+        measure._scalar(name, getattr(args, name))
+    if args.bits < 1:
+        raise measure.MeasureError(f"--bits must be at least 1, got {args.bits}")
+    if args.gap >= args.pre:
+        raise measure.MeasureError(f"--gap ({args.gap:g} s) must be shorter than --pre "
+                                   f"({args.pre:g} s)")
+    for cap in args.caps:
+        if not (cap.endswith("p") and cap[:-1].isdigit() and int(cap[:-1]) > 0):
+            raise measure.MeasureError(f"--caps entries are capacitances in pF such as 2p, "
+                                       f"got {cap!r}")
+    if len(set(args.caps)) != len(args.caps):
+        raise measure.MeasureError(f"--caps repeats a capacitor: {args.caps}")
+    lsb = args.full_scale / 2.0 ** args.bits
+    times = [(cap, _track_time(f"track_{cap}.raw", args, lsb, out)) for cap in args.caps]
+    z = {side: _rout(side, args.f_rout) for side in ("p", "n")}
+    _note(out, f"R_out at {_hz(args.f_rout)}: outp {z['p'][0] / 1e3:.2f} kOhm "
+               f"({z['p'][1]:.2f} deg), outn {z['n'][0] / 1e3:.2f} kOhm ({z['n'][1]:.2f} deg)")
+    for cap, t_track in times:
+        _emit(out, f"track_{cap}_us", t_track * 1e6)
+    worst_z, _ = measure.worst([z["p"][0], z["n"][0]])
+    _emit(out, "rout_kohm", worst_z / 1e3)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m kedgegain.post", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -496,6 +657,28 @@ def main(argv=None) -> int:
     p.add_argument("--tsel-node", default="tsel")
     p.add_argument("--strobe-node", default="strobe")
     p.set_defaults(run=cmd_testpass)
+    p = sub.add_parser("track", help="SAR sampler track time per capacitor, and R_out")
+    p.add_argument("--tstop", type=float, required=True, help="transient stop time, s")
+    p.add_argument("--vdd", type=float, required=True, help="supply, V (gate threshold vdd/2)")
+    p.add_argument("--caps", nargs="+", default=["1p", "2p", "4p"],
+                   help="sampling capacitors, as in the file names track_<cap>.raw and the "
+                        "figures track_<cap>_us, in print order (default 1p 2p 4p)")
+    p.add_argument("--full-scale", type=float, default=1.0,
+                   help="differential output full-scale range, V (default 1.0 = 2 x 4 x 0.125)")
+    p.add_argument("--bits", type=int, default=10, help="converter resolution (default 10)")
+    p.add_argument("--pre", type=float, default=0.5e-6,
+                   help="window before the track gate's edge that gives the true value, s "
+                        "(default 0.5e-6)")
+    p.add_argument("--gap", type=float, default=20e-9,
+                   help="end of that window before the edge, s (default 20e-9)")
+    p.add_argument("--hold", type=float, default=10e-6,
+                   help="least time the record must run on after the track time, s "
+                        "(default 10e-6)")
+    p.add_argument("--reset-tol", type=float, default=0.01,
+                   help="largest |top plate| before the track phase, V (default 0.01)")
+    p.add_argument("--f-rout", type=float, default=1000.0,
+                   help="frequency of the output resistance, Hz (default 1000)")
+    p.set_defaults(run=cmd_track)
     args = ap.parse_args(argv)
     try:
         for name in ("f0", "tstop", "vin_amp", "vdd", "tol"):

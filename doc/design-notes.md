@@ -471,3 +471,9 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
 40. **STROBE read at the next code's edge.** The first test-pass reader included the sample at
     the clock edge that ends the code-0 period. Fix: STROBE is checked away from both edges and
     each reading window leaves out its stop point.
+41. **The track bench's first sampling switch had a hole at mid-rail.** A transmission gate of
+    standard-V_T nfet_01v8 4/0.15 and pfet_01v8 8/0.15 measured 61 kΩ at about 0.9 V (DC sweep
+    of the pair at ss, −10 °C, 1.62 V; 127 kΩ at 2/0.15 with 4/0.15), where the outputs sit: both
+    devices are near cut-off there with the body effect, so the switch's resistance would be a
+    third of R_L and read as the IP's drive. Fix: nfet_01v8_lvt 4/0.42 with pfet_01v8_lvt
+    8/0.35, at most 2.1 kΩ over 0 to 1.4 V at that corner (benches/track.sp).
