@@ -9,6 +9,7 @@ Reads, and nothing else:
   own run folder RUN/spec/BENCH/CORNER/ (post.log for the per-code figures; bw_<c>.raw and
   bw.raw for the AC responses; noise_density.raw for the noise density; the test-pass raw file
   for the timing diagram), and RUN/netlists/ for which blocks were extracted;
+  run.log for the figures a deck echoes that no row judges (the bias bench's supply current);
 - CORE/spec/values.csv, the drawn core's area (`signoff run signoff/kg_core.toml`);
 - doc/montecarlo.md (written by `make mc`) for the model's Monte Carlo spread, and
   doc/crossings.md (written by `make crossings`) for the supply current at the crossings;
@@ -510,6 +511,35 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     add("")
     add("![AC response per code, tt](ds_ac.png)")
     add("")
+    caps = ("1p", "2p", "4p")
+    track = {c: {cap: post_figures(run, "track", c, f"track_{cap}_us")[0] for cap in caps}
+             for c in CORNERS}
+    rout = {c: post_figures(run, "track", c, "rout_kohm")[0] for c in CORNERS}
+    add("## Output drive")
+    add("")
+    add("Each output is resistive: R_L from VDD with the copy Mc and the I_cm sink as current "
+        "sinks, so its output resistance is about R_L, and the ADC's sampling capacitor, switched "
+        "onto the output, settles through it. Output resistance, the larger of the two outputs, "
+        f"|Z| at 1 kHz (track bench) {X}: "
+        + ", ".join(f"{c} {rout[c]:.0f} kΩ" for c in CORNERS) + ".")
+    add("")
+    add(f"Track time of a SAR sampler (track bench) {X}: a sampling capacitor C_s on each output "
+        "(kit MIM capacitors through a kit CMOS switch of at most 2.1 kΩ), reset to VSS and then "
+        "switched onto the output, the 2 pF load kept; +12 dB at full swing (INP 0.125 V above "
+        "INN, 0.5 V differential out); the least track time after which the sampled difference "
+        "stays within half an LSB of a 10-bit converter over a 1.0 V differential full scale "
+        "(±0.49 mV) of the output's value just before the switch closed:")
+    add("")
+    add("| corner | C_s = 1 pF | C_s = 2 pF | C_s = 4 pF |")
+    add("|---|---|---|---|")
+    for c in CORNERS:
+        add(f"| {c} | " + " | ".join(f"{track[c][cap]:.2f} µs" for cap in caps) + " |")
+    add("")
+    add(f"The 2 pF case is held at most 10 µs at every corner (row track_time). With 4 pF the "
+        f"time reaches {max(track[c]['4p'] for c in CORNERS):.2f} µs; the kick of a reset "
+        "capacitor takes the lower output's cascode out of saturation for about a microsecond, "
+        "after which the sampled value settles as R_out × (2 pF + C_s + wiring).")
+    add("")
     idd = need(vals, "supply_current")[0][1]
     cw, cwhere = crossing_worst(crossings, "supply_current")
     temps = (-10.0, 70.0)
@@ -687,6 +717,13 @@ def add_power_down(add, vals, run: Path, X: str, idd_tt: float) -> None:
     add("|---|---|---|")
     for c in CORNERS:
         add(f"| {c} | {wake[c][0]:.1f} µs | {wake[c][1]:.1f} µs |")
+    add("")
+    wg = need(vals, "wake_gain")
+    add(f"Gain right after wake-up (wakegain bench, tt): a 2 kHz tone of 0.125 Vpp, three wake-ups "
+        f"a code at different phases of the tone; each code's gain 50 µs after each wake-up, a "
+        f"least-squares fit of output against input over the next 50 µs, against the same fit at "
+        f"the same phase of the tone late in the run: within {max(v for _, v in wg):.6f} dB at "
+        f"every code (the figure is printed to 6 decimals; limit 0.05 dB) {X}.")
     add("")
     tw_tt = max(wake["tt"])
     tw = max(max(v) for v in wake.values())
