@@ -79,9 +79,8 @@ def need(vals, row: str) -> list[tuple[str, float]]:
     return vals[row]
 
 
-def post_figures(run: Path, bench: str, corner: str, name: str) -> list[float]:
-    """The values printed as 'name = x' by a bench's post script, in order."""
-    path = run / "spec" / bench / corner / "post.log"
+def logged_figures(path: Path, name: str) -> list[float]:
+    """The values printed as 'name = x' lines in a log, in order."""
     try:
         text = path.read_text()
     except OSError as exc:
@@ -90,20 +89,17 @@ def post_figures(run: Path, bench: str, corner: str, name: str) -> list[float]:
     if not vals:
         raise DatasheetError(f"{path}: no '{name} =' line")
     return vals
+
+
+def post_figures(run: Path, bench: str, corner: str, name: str) -> list[float]:
+    """The values printed as 'name = x' by a bench's post script, in order."""
+    return logged_figures(run / "spec" / bench / corner / "post.log", name)
 
 
 def deck_figures(run: Path, bench: str, folder: str, name: str) -> list[float]:
     """The values a bench's deck echoed as 'name = x' into its run.log (figures that no row
     judges), in order; folder is the run's folder under RUN/spec/BENCH/ (e.g. tt_temp_-10.0)."""
-    path = run / "spec" / bench / folder / "run.log"
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
-    vals = [float(m.group(1)) for m in re.finditer(rf"^{name} = (\S+)$", text, re.M)]
-    if not vals:
-        raise DatasheetError(f"{path}: no '{name} =' line")
-    return vals
+    return logged_figures(run / "spec" / bench / folder / "run.log", name)
 
 
 def at_temps(vals, row: str) -> dict[tuple[str, float], float]:

@@ -5,6 +5,9 @@ photodiode transimpedance stage and the 10-bit SAR ADC of a wrist-worn optical h
 and gives −2 to +12 dB in eight 2 dB steps (gain = −2 + 2·code dB, code on G2..G0) from a
 1.62–1.98 V supply, −10 to 70 °C, under 30 µA. Input: single-ended, common mode 0.32 V ± 30 mV,
 at most 0.25 Vpp; output: differential, common mode held at VDD/2 by a replica, 2 pF per side.
+A power-down pin PD turns every bias off between the LED pulses of a duty-cycled front end
+(under 1 nA at every corner, the reference may be off then) and wakes the amplifier within
+20 µs.
 
 The technique is gm-boosted degeneration: a PMOS level-shifter pair drives a tapped res_high_po
 string; grounded NMOS boost stages with active cascodes force the input across the selected
