@@ -539,7 +539,7 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     idd = need(vals, "supply_current")[0][1]
     cw, cwhere = crossing_worst(crossings, "supply_current")
     temps = (-10.0, 70.0)
-    bias_idd = {(c, t): deck_figures(run, "bias", f"{c}_temp_{t}", "idd_ua")[0]
+    bias_idd = {(c, t): deck_figures(run, "bias", f"{c}_temp_{t:g}", "idd_ua")[0]
                 for c in CORNERS for t in temps}
     bw_key = max(bias_idd, key=bias_idd.get)
     add("## Supply current")
@@ -559,7 +559,7 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
         "resistor-set bias branches as 1/R: the fast corner with low resistors at 1.98 V draws "
         "the most.")
     add("")
-    add_power_down(add, vals, run, X, idd)
+    add_power_down(add, vals, run, X, idd, bias_idd[bw_key])
     off = need(vals, "offset_sigma")[0][1]
     add("## Offset")
     add("")
@@ -674,7 +674,7 @@ WINDOWS = 4               # four receive windows a frame,
 WINDOW_S = 50e-6          # each 50 us long and preceded by its wake-up
 
 
-def add_power_down(add, vals, run: Path, X: str, idd_tt: float) -> None:
+def add_power_down(add, vals, run: Path, X: str, idd_tt: float, idd_max: float) -> None:
     """The power-down section: the current with PD high, the outputs and inputs then, the
     wake-up per corner and code, and the average current of an example frame (a calculation)."""
     temps = (-10.0, 70.0)
@@ -714,21 +714,21 @@ def add_power_down(add, vals, run: Path, X: str, idd_tt: float) -> None:
     for c in CORNERS:
         add(f"| {c} | {wake[c][0]:.1f} µs | {wake[c][1]:.1f} µs |")
     add("")
-    wg = need(vals, "wake_gain")
+    wg = max(v for _, v in need(vals, "wake_gain"))
+    within = "under 0.000001 dB (the post script prints 6 decimals)" if wg == 0 else f"within {wg:.6f} dB"
     add(f"Gain right after wake-up (wakegain bench, tt): a 2 kHz tone of 0.125 Vpp, three wake-ups "
         f"a code at different phases of the tone; each code's gain 50 µs after each wake-up, a "
         f"least-squares fit of output against input over the next 50 µs, against the same fit at "
-        f"the same phase of the tone late in the run: within {max(v for _, v in wg):.6f} dB at "
-        f"every code (the figure is printed to 6 decimals; limit 0.05 dB) {X}.")
+        f"the same phase of the tone late in the run: {within} at every code (limit 0.05 dB) {X}.")
     add("")
     tw_tt = max(wake["tt"])
     tw = max(max(v) for v in wake.values())
     on = WINDOWS * FRAME_HZ
     for label, t_w, i_on, i_pd in (
             ("at tt", tw_tt, idd_tt, max(ipd[("tt", t)] for t in temps) * 1e-3),
-            ("with the worst wake-up of any corner, the tt supply and the most power-down "
-             "current of any corner", tw, idd_tt, max(ipd.values()) * 1e-3)):
-        duty = on * (t_w + WINDOW_S)
+            ("with the worst wake-up, supply and power-down current of any corner and "
+             "temperature end", tw, idd_max, max(ipd.values()) * 1e-3)):
+        duty = on * (t_w * 1e-6 + WINDOW_S)
         avg = duty * i_on + (1 - duty) * i_pd
         add(f"- Example frame, {label} [calculation from the figures above]: {FRAME_HZ:g} Hz, "
             f"{WINDOWS} receive windows of {WINDOW_S * 1e6:g} µs each preceded by its wake-up of "

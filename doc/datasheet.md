@@ -16,8 +16,9 @@ A programmable gain amplifier for SKY130 between a photodiode transimpedance sta
 | TIN | in | tester input, selected when TSEL = 1 |
 | TSEL | in | 1 = tester input (from the sequencer) |
 | G2, G1, G0 | in | gain code, binary, VDD-level logic |
-| IBIAS | in | reference: 1.0 µA pulled out of the pin |
-| OUTP, OUTN | out | OUTP − OUTN = G·(INP − INN); each for 2 pF (the ADC) |
+| PD | in | 1 = power down, VDD-level logic; the reference may be off while PD is high |
+| IBIAS | in | reference: 1.0 µA pulled out of the pin (held at VDD in power-down) |
+| OUTP, OUTN | out | OUTP − OUTN = G·(INP − INN); each for 2 pF (the ADC); at VDD through R_L in power-down |
 | sequencer: TCK, RST_N, TEST, GAIN[2:0] | in | tester clock, asynchronous reset (active low), test mode, gain code in normal use |
 | sequencer: G[2:0], TSEL, STROBE | out | to the IP's G2..G0 and TSEL; STROBE marks code 0 |
 
@@ -45,7 +46,7 @@ AC at 2 kHz, both inputs at 0.32 V (gain bench) [extracted core; kedgegain run].
 | 4 | +6 | 5.956 | 5.950 | 5.962 | 0.0023 | 0.0195 | -0.113 to +0.012 (error) |
 | 5 | +8 | 7.934 | 7.927 | 7.939 | 0.0060 | 0.0202 | -0.136 to -0.009 (error) |
 | 6 | +10 | 9.972 | 9.965 | 9.978 | 0.0062 | 0.0209 | -0.103 to +0.031 (error) |
-| 7 | +12 | 11.973 | 11.965 | 11.978 | 0.0070 | 0.0222 | -0.104 to +0.035 (error) |
+| 7 | +12 | 11.973 | 11.965 | 11.978 | 0.0069 | 0.0222 | -0.104 to +0.035 (error) |
 
 ![gain error per code at each corner](ds_gain.png)
 
@@ -79,31 +80,88 @@ THD at 2 kHz, input at 0.32 V common mode, transient with a coherent FFT [extrac
 
 ## Bandwidth
 
-−3 dB bandwidth at +12 dB with 2 pF on each output [extracted core; kedgegain run]: tt 190.9 kHz, ss_cold 178.4 kHz, sf_cold 178.3 kHz, fs_hot 157.5 kHz, ff_hot 196.0 kHz (limit 150). The AC response of every code at tt (bw bench) is below.
+−3 dB bandwidth at +12 dB with 2 pF on each output [extracted core; kedgegain run]: tt 190.9 kHz, ss_cold 178.4 kHz, sf_cold 178.2 kHz, fs_hot 157.4 kHz, ff_hot 195.9 kHz (limit 150). The AC response of every code at tt (bw bench) is below.
 
 ![AC response per code, tt](ds_ac.png)
 
+## Output drive
+
+Each output is resistive: R_L from VDD with the copy Mc and the I_cm sink as current sinks, so its output resistance is about R_L, and the ADC's sampling capacitor, switched onto the output, settles through it. Output resistance, the larger of the two outputs, |Z| at 1 kHz (track bench) [extracted core; kedgegain run]: tt 199 kΩ, ss_cold 221 kΩ, sf_cold 223 kΩ, fs_hot 231 kΩ, ff_hot 175 kΩ.
+
+Track time of a SAR sampler (track bench) [extracted core; kedgegain run]: a sampling capacitor C_s on each output (kit MIM capacitors through a kit CMOS switch of at most 2.1 kΩ), reset to VSS and then switched onto the output, the 2 pF load kept; +12 dB at full swing (INP 0.125 V above INN, 0.5 V differential out); the least track time after which the sampled difference stays within half an LSB of a 10-bit converter over a 1.0 V differential full scale (±0.49 mV) of the output's value just before the switch closed:
+
+| corner | C_s = 1 pF | C_s = 2 pF | C_s = 4 pF |
+|---|---|---|---|
+| tt | 3.76 µs | 5.33 µs | 8.35 µs |
+| ss_cold | 4.38 µs | 6.30 µs | 10.08 µs |
+| sf_cold | 4.42 µs | 6.37 µs | 10.17 µs |
+| fs_hot | 4.57 µs | 6.58 µs | 10.57 µs |
+| ff_hot | 3.12 µs | 4.36 µs | 6.72 µs |
+
+The 2 pF case is held at most 10 µs at every corner (row track_time). With 4 pF the time reaches 10.57 µs; the kick of a reset capacitor takes the lower output's cascode out of saturation for about a microsecond, after which the sampled value settles as R_out × (2 pF + C_s + wiring).
+
 ## Supply current
 
-28.38 µA at tt, 1.8 V, 27 °C, everything from VDD including the 1.0 µA reference (idd bench) [extracted core; kedgegain run]. The most at any crossing of the ranges: 35.7 µA at ff_cold (`make crossings`, doc/crossings.md) [extracted core]; the output branches hold OUT at VDD/2, so their current goes as VDD / R_L.
+28.15 µA at tt, 1.8 V, 27 °C, everything from VDD including the 1.0 µA reference (idd bench) [extracted core; kedgegain run]. At every corner at both temperature ends, after a normal power-up (bias bench, mean over the last 50 µs of its run) [extracted core; kedgegain run]:
+
+| corner | -10 °C | 70 °C |
+|---|---|---|
+| tt | 28.41 µA | 27.85 µA |
+| ss_cold | 25.80 µA | 25.39 µA |
+| sf_cold | 25.58 µA | 25.26 µA |
+| fs_hot | 25.98 µA | 25.51 µA |
+| ff_hot | 31.75 µA | 31.09 µA |
+
+The most: 31.75 µA at ff_hot, -10 °C; at the crossings of the ranges 31.8 µA at ff_cold (`make crossings`, doc/crossings.md) [extracted core]. The output branches hold OUT at VDD/2, so their current goes as VDD / R_L, and the resistor-set bias branches as 1/R: the fast corner with low resistors at 1.98 V draws the most.
+
+## Power-down and wake-up
+
+PD = 1 powers the IP down: every bias line is pulled to the rail that turns its devices off, the boost nodes are clamped to VSS and the start-up is held off; the reference current may be off (IBIAS is then held at VDD; a reference left running draws its 1 µA from VDD through the IP). Both outputs go to VDD through R_L. Nothing is in series with the signal path. In test mode PD is low.
+
+Supply current with PD high and the reference off, from a transient (pd bench: PD rises at 20 µs, mean over 300–400 µs) [extracted core; kedgegain run]:
+
+| corner | -10 °C | 70 °C |
+|---|---|---|
+| tt | 0.18 nA | 0.28 nA |
+| ss_cold | 0.15 nA | 0.20 nA |
+| sf_cold | 0.15 nA | 0.38 nA |
+| fs_hot | 0.15 nA | 0.20 nA |
+| ff_hot | 0.21 nA | 0.43 nA |
+
+In power-down the outputs differ by at most 0.0003 mV, and INP, INN and TIN draw at most 45 pA (pd bench, every corner at both temperature ends) [extracted core; kedgegain run].
+
+Wake-up: PD falls and the reference current starts at the same edge; the time until both outputs are within 1 mV of their settled values, read from the end of the same run (wake bench) [extracted core; kedgegain run]:
+
+| corner | code 0 | code 7 |
+|---|---|---|
+| tt | 9.6 µs | 9.6 µs |
+| ss_cold | 15.3 µs | 11.0 µs |
+| sf_cold | 11.8 µs | 10.6 µs |
+| fs_hot | 14.1 µs | 13.8 µs |
+| ff_hot | 7.9 µs | 8.0 µs |
+
+Gain right after wake-up (wakegain bench, tt): a 2 kHz tone of 0.125 Vpp, three wake-ups a code at different phases of the tone; each code's gain 50 µs after each wake-up, a least-squares fit of output against input over the next 50 µs, against the same fit at the same phase of the tone late in the run: under 0.000001 dB (the post script prints 6 decimals) at every code (limit 0.05 dB) [extracted core; kedgegain run].
+
+- Example frame, at tt [calculation from the figures above]: 100 Hz, 4 receive windows of 50 µs each preceded by its wake-up of 9.6 µs: on 2.38 % of the time at 28.15 µA (the supply current taken over the whole wake-up as well), 0.28 nA otherwise: 0.672 µA on average.
+- Example frame, with the worst wake-up, supply and power-down current of any corner and temperature end [calculation from the figures above]: 100 Hz, 4 receive windows of 50 µs each preceded by its wake-up of 15.3 µs: on 2.61 % of the time at 31.75 µA (the supply current taken over the whole wake-up as well), 0.43 nA otherwise: 0.830 µA on average.
 
 ## Offset
 
-Untrimmed differential output offset at +12 dB, σ over 30 fixed-seed mismatch samples at tt: 8.06 mV (offset bench) [extracted core; kedgegain run]. The stretch aim of 5 mV is not met; the shares by device are in doc/design-notes.md § 4.1.
+Untrimmed differential output offset at +12 dB, σ over 30 fixed-seed mismatch samples at tt: 8.09 mV (offset bench) [extracted core; kedgegain run]. The stretch aim of 5 mV is not met; the shares by device are in doc/design-notes.md § 4.1.
 
 ## Stability, start-up and headroom
 
-Boost loops, every code, differential and common mode, vip 0.165/0.32/0.475 V: ≥ 60.6°; active cascodes ≥ 79.1°; output common-mode replica ≥ 65.1° (loop bench) [extracted core; kedgegain run]. Start-up from the supply ramp's end to both outputs within 10 mV: ≤ 3.93 µs (startup bench). Least V_DS − V_DSsat of the node-A window: tt 80.3 mV, ss_cold 91.3 mV, sf_cold 69.9 mV, fs_hot 57.4 mV, ff_hot 62.0 mV (headroom bench).
+Boost loops, every code, differential and common mode, vip 0.165/0.32/0.475 V: ≥ 60.6°; active cascodes ≥ 79.1°; output common-mode replica ≥ 65.2° (loop bench) [extracted core; kedgegain run]. Start-up from the supply ramp's end to both outputs within 10 mV: ≤ 3.81 µs (startup bench); once the bias runs, the start-up device carries at most 1.9 pA and the PMOS cascodes on vbpc keep at least 84.4 mV above V_DSsat, at every corner at −10 and 70 °C (bias bench). Least V_DS − V_DSsat of the node-A window: tt 80.3 mV, ss_cold 91.3 mV, sf_cold 69.9 mV, fs_hot 57.4 mV, ff_hot 62.0 mV (headroom bench).
 
 ## Test mode and its timing
 
 TEST high starts a pass on the first rising TCK edge at which TEST is high: the sequencer sets TSEL = 1 (the IP takes TIN) and G = 0 with STROBE high; each following rising edge steps G by one, 0 … 7, and wraps to 0 with STROBE high again. TEST falling, or RST_N low, at any point of a pass ends test mode at once, without a TCK edge: TSEL = 0, STROBE = 0, G = GAIN; TEST rising again starts a new pass at code 0. In normal mode G = GAIN through one multiplexer a bit (no TCK needed). TEST and RST_N are asynchronous to TCK: change them away from the rising edge (rtl/kedgegain_seq.sv).
 
-Timing (testpass bench: the sequencer's synthesised netlist, the kit's standard cells at transistor level, driving the IP at tt) [extracted core; kedgegain run]: TCK period ≥ 1.05 ms (≤ 952 Hz); it holds a code step's settling (at most 4.6 µs to 0.10 % of the tone, measured in the run; the tester skips 40 µs) and two whole periods of a 2 kHz tone. The pass at that period reads each code's gain within 0.084 dB of nominal (-0.063, -0.062, -0.084, -0.045, -0.044, -0.067, -0.029, -0.029 dB, codes 0..7).
+Timing (testpass bench: the sequencer's synthesised netlist, the kit's standard cells at transistor level, driving the IP at tt) [extracted core; kedgegain run]: TCK period ≥ 1.05 ms (≤ 952 Hz); it holds a code step's settling (at most 4.7 µs to 0.10 % of the tone, measured in the run; the tester skips 40 µs) and two whole periods of a 2 kHz tone. The pass at that period reads each code's gain within 0.084 dB of nominal (-0.063, -0.062, -0.084, -0.045, -0.044, -0.067, -0.029, -0.029 dB, codes 0..7).
 
 ![test-mode timing: one pass](ds_timing.png)
 
-Sequencer checks: self-checking Icarus bench and reset test, 0 failures (seq bench); routed through the stock OpenROAD flow (sky130hd) at a 100 ns TCK: worst setup slack 58.77 ns, hold 0.308 ns (slow and fast Liberty, 5 % derate), 0 route and antenna violations (flow bench).
+Sequencer checks: self-checking Icarus bench and reset test, 0 failures (seq bench); routed through the stock OpenROAD flow (sky130hd) at a 100 ns TCK: worst setup slack 58.30 ns, hold 0.292 ns (slow and fast Liberty, 5 % derate), 0 route and antenna violations (flow bench).
 
 ## The model
 
@@ -116,10 +174,10 @@ kedgegain/model.py gives each code's gain from the tap ratios, the copy ratio, t
 | kg_core (level shifter, boost, switches, string, mirror, wiring) | 29919 | drawn, bounding box [extracted core; kg_core run] |
 | kg_insel | 8 | estimate, not drawn: 8 transistors at standard-cell density (nand2_1: 4 in 3.75 µm²) |
 | kg_dec | 66 | estimate, not drawn: 70 transistors at standard-cell density (nand2_1: 4 in 3.75 µm²) |
-| kg_bias | 9280 | estimate, not drawn: its device area (1981 µm²) times the drawn core's ratio of box to device area (4.68) |
-| kg_cmrep | 15873 | estimate, not drawn: its device area (3388 µm²) times the drawn core's ratio of box to device area (4.68) |
+| kg_bias | 9265 | estimate, not drawn: its device area (1978 µm²) times the drawn core's ratio of box to device area (4.68) |
+| kg_cmrep | 15883 | estimate, not drawn: its device area (3391 µm²) times the drawn core's ratio of box to device area (4.68) |
 | kedgegain_seq | 2025 | routed die (core 1141 µm²), flow bench |
-| total | 57170 | of which 29919 drawn; the rest estimated or routed apart |
+| total | 57166 | of which 29919 drawn; the rest estimated or routed apart |
 
 ![the drawn core](kg_core.png)
 
