@@ -548,11 +548,7 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
         f"(idd bench) {X}. At every corner at both temperature ends, after a normal power-up "
         f"(bias bench, mean over the last 50 µs of its run) {X}:")
     add("")
-    add("| corner | " + " | ".join(f"{t:g} °C" for t in temps) + " |")
-    add("|---|" + "---|" * len(temps))
-    for c in CORNERS:
-        add(f"| {c} | " + " | ".join(f"{bias_idd[(c, t)]:.2f} µA" for t in temps) + " |")
-    add("")
+    temp_table(add, bias_idd, temps, "µA")
     add(f"The most: {bias_idd[bw_key]:.2f} µA at {bw_key[0]}, {bw_key[1]:g} °C; at the crossings "
         f"of the ranges {cw:.1f} µA at {cwhere} (`make crossings`, {crossings}) [extracted core]. "
         "The output branches hold OUT at VDD/2, so their current goes as VDD / R_L, and the "
@@ -669,6 +665,15 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     return "\n".join(L)
 
 
+def temp_table(add, table: dict[tuple[str, float], float], temps, unit: str) -> None:
+    """A table of one figure at each corner (rows) and temperature end (columns)."""
+    add("| corner | " + " | ".join(f"{t:g} °C" for t in temps) + " |")
+    add("|---|" + "---|" * len(temps))
+    for c in CORNERS:
+        add(f"| {c} | " + " | ".join(f"{table[(c, t)]:.2f} {unit}" for t in temps) + " |")
+    add("")
+
+
 FRAME_HZ = 100.0          # the example duty-cycled frame: 100 frames a second,
 WINDOWS = 4               # four receive windows a frame,
 WINDOW_S = 50e-6          # each 50 us long and preceded by its wake-up
@@ -696,11 +701,7 @@ def add_power_down(add, vals, run: Path, X: str, idd_tt: float, idd_max: float) 
     add(f"Supply current with PD high and the reference off, from a transient (pd bench: PD rises "
         f"at 20 µs, mean over 300–400 µs) {X}:")
     add("")
-    add("| corner | " + " | ".join(f"{t:g} °C" for t in temps) + " |")
-    add("|---|" + "---|" * len(temps))
-    for c in CORNERS:
-        add(f"| {c} | " + " | ".join(f"{ipd[(c, t)]:.2f} nA" for t in temps) + " |")
-    add("")
+    temp_table(add, ipd, temps, "nA")
     add(f"In power-down the outputs differ by at most {max(diff.values()):.4f} mV, and INP, INN "
         f"and TIN draw at most {max(iin.values()) * 1e3:.0f} pA (pd bench, every corner at both "
         f"temperature ends) {X}.")
