@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write circuit/kg_cmrep.spice: the output common-mode replica, with its replica load.
 
-The replica load R_rep is 2 R_L: twice the load unit count of circuit/gen_kg_degen.py, in the
+The replica load R_rep is 4 R_L: four times the load unit count of circuit/gen_kg_degen.py, in the
 same unit (imported from it), so that it tracks R_L over process and temperature. The rest of
 the cell is hand-written below (HEAD before the load, TAIL after it).
 
@@ -14,17 +14,18 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gen_kg_degen import MODEL, N_LOAD, UNIT_L, write_netlist  # noqa: E402  (the string's unit)
 
-N_REP = 2 * N_LOAD
+N_REP = 4 * N_LOAD
 
 HEAD = """\
 * kg_cmrep: output common-mode replica of kedgegain.
 * OUT = VDD - R_L (I_Mc + I_cm). With currents fixed by IBIAS, OUT would follow VDD and the sheet
 * resistance (0.72 V at fs_hot, 1.29 V at ff_hot in the func bench before
 * this cell). Here I_cm is made so that OUT sits at VDD/2:
-* a replica load R_rep = 2 R_L (216 string units) from VDD to node rep carries I_Mc/2 (two NMOS
-* units on vbn, the copy of Mc's current) and the replica sink Mrep; an amplifier drives Mrep's
-* gate vrepo until rep = vmid = VDD/2. The I_cm sinks of kg_bias (twice Mrep, same units, same
-* drains near VDD/2) share that gate, so R_L (I_Mc + I_cm) = VDD/2 on each output.
+* a replica load R_rep = 4 R_L (864 string units) from VDD to node rep carries I_Mc/4 (one NMOS
+* unit on vbn, the copy of Mc's current) and the replica sink Mrep; an amplifier drives Mrep's
+* gate vrepo until rep = vmid = VDD/2. The I_cm sinks of kg_bias (four times Mrep, same units,
+* same drains near VDD/2) share that gate, so R_L (I_Mc + I_cm) = VDD/2 on each output.
+* Quarter scale: the replica costs ~1.2 uA (its first cut, at half scale, 2.3 uA).
 * The loop is local (no output node in it); its break pair vrepo/vrep is brought out by the core.
 * Power-down (PD = 1): the bias lines vbn, vbn2 and vrep are pulled to VSS in kg_bias, which
 *   turns off the replica's sinks and the amplifier's tail; XSm opens the vmid divider and XSv
@@ -56,31 +57,28 @@ XSv vmid PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 
 """
 
 TAIL = """\
-* I_Mc/2: two NMOS units 2/8 on vbn (0.5 uA each), the replica of Mc's 2 uA at half scale, under
-*   nfet_01v8_lvt 4/1 cascodes on vbn2, so their V_DS (~0.42 V) is nearer the vbn diode's
-*   (~0.66 V) than rep (0.9 V) would be; uncascoded they ran 5 % high and lifted OUT by 20 mV.
+* I_Mc/4: one NMOS unit 2/8 on vbn (0.5 uA), the replica of Mc's 2 uA at quarter scale, under
+*   an nfet_01v8_lvt 4/1 cascode on vbn2, so its V_DS (~0.42 V) is nearer the vbn diode's
+*   (~0.66 V) than rep (0.9 V) would be; uncascoded the units ran 5 % high and lifted OUT by 20 mV.
 XNmc1 qm vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNmc2 qm vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNmcc1 rep vbn2 qm VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNmcc2 rep vbn2 qm VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Mrep: two units of the I_cm sinks' unit (nfet_01v8 4/8 over 320 kOhm), drains at rep = VDD/2
-*   as the I_cm units' are at OUT, so the 2:1 copy holds.
+* Mrep: one unit of the I_cm sinks' unit (nfet_01v8 4/8 over 320 kOhm), drain at rep = VDD/2
+*   as the I_cm units' are at OUT, so the 4:1 copy holds.
 XNr1 rep vrep sr1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRr1 sr1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
-XNr2 rep vrep sr2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRr2 sr2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=320
-* Amplifier: nfet_01v8_lvt pair 4/4 (inputs near VDD/2, 0.25 uA each, weak inversion), PMOS
-*   unit mirror load, tail one long unit 0.7/20 on vbn2 (0.5 uA). rep on the gate whose drain is
+* Amplifier: nfet_01v8_lvt pair 4/4 (inputs near VDD/2, 0.125 uA each, weak inversion), PMOS
+*   unit mirror load, tail two 0.7/20 in series on vbn2 (0.25 uA, kg_bias's vbn2 diode stack). rep on the gate whose drain is
 *   the mirror's diode: rep above vmid raises vrepo, Mrep pulls harder, rep falls.
 XNa1 dm1 rep ta VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNa2 vrepo vmid ta VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPa1 dm1 dm1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPa2 vrepo dm1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * XSd: pfet_01v8 0.42/1 from VDD to dm1, gate pdb: on in power-down only (off, pA beside the
-*   mirror's 0.25 uA).
+*   mirror's 0.125 uA).
 XSd dm1 pdb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNt ta vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* Cr: MIM 30 x 30 um (about 1.9 pF) on vrep beside the ten sink gates: the dominant pole of the
+XNta ta vbn2 nt VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XNtb nt vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* Cr: MIM 30 x 30 um (about 1.9 pF) on vrep beside the nine sink gates: the dominant pole of the
 *   replica loop, well below the rep node's (R_rep with its junctions).
 XCr vrep VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * estimated wire loads
@@ -97,7 +95,7 @@ Cw_ta ta VSS 3f
 
 def netlist():
     out = ["* Generated by circuit/gen_kg_cmrep.py; edit the script, not this file.", HEAD.rstrip("\n")]
-    out.append(f"* R_rep: {N_REP} units of the string's unit (2 R_L), so the replica tracks R_L over "
+    out.append(f"* R_rep: {N_REP} units of the string's unit (4 R_L), so the replica tracks R_L over "
                "process and temperature.")
     names = ["VDD"] + [f"nr{i:03d}" for i in range(1, N_REP)] + ["rep"]
     for i in range(1, N_REP + 1):

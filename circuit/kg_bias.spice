@@ -56,33 +56,37 @@ XNq st vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 
 * Xsu: nfet_01v8 1/4 from vbpc: with st at VDD it sinks tens of uA, far above the vbpc diode's
 *   current at no bias; L = 4 keeps its off current (st a few mV, drain ~1.1 V) in the pA.
 XNsu vbpc st VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vbpc: one NMOS 2/8 (0.5 uA from vbn) out of a PMOS diode of 1/8 um: the low-voltage cascode
-*   gate of the PMOS units (the 8/4 units under the I_f cascodes keep 89-101 mV above V_DSsat at
-*   every corner, headroom bench on the extracted core; 48-57 mV with a 1/6 diode).
-XNpc vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPbc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbpc: one NMOS 1/8 (half the vbn diode's W: 0.25 uA) out of a PMOS diode of 0.5/8 um: the
+*   low-voltage cascode gate of the PMOS units. The diode's density is that of the first cut's
+*   1/8 at 0.5 uA (the 8/4 units under the I_f cascodes kept 89-101 mV above V_DSsat at every
+*   corner, headroom bench on the extracted core; 48-57 mV with a 1/6 diode); half the current
+*   saves 0.25 uA, and only gates hang on the line.
+XNpc vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPbc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * vg1: the gate of the I1 sources (kg_lshift: R1 = 180 kOhm under a pfet_01v8 8/4). A replica at
-*   half current: R1r = 360 kOhm under a pfet_01v8 4/4 diode, fed ~0.47 uA by an NMOS 2/8 on vbn,
-*   so the I1 devices sit at the replica's density and drop: I1 ~ 0.94 uA.
-XR1r VDD p1r VSS sky130_fd_pr__res_high_po_0p35 l=360
-XP1r vg1 vg1 p1r VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNg1 vg1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   quarter current: R1r = 720 kOhm under a pfet_01v8 2/4 diode, fed ~0.235 uA by an NMOS 1/8 on
+*   vbn, so the I1 devices sit at the replica's density and drop: I1 ~ 0.94 uA. (At half current,
+*   360 kOhm under 4/4 from a 2/8 sink, it cost 0.235 uA more; only gates hang on vg1.)
+XR1r VDD p1r VSS sky130_fd_pr__res_high_po_0p35 l=720
+XP1r vg1 vg1 p1r VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNg1 vg1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vcf, vcf2: the gates of the folded input's stacked common-gate devices Mf (8/2) and Mf2 (4/2) at
-*   0.2 uA (kg_boost). One cascoded PMOS unit (0.5 uA) into a replica diode Mfr 16/2 (1.25 times
-*   Mf's current density: d sits ~7 mV above d_r) whose source is d_r, and two (1 uA) into a
-*   replica diode Mf2r 16/2 (Mf2's density within the same factor) whose source is m_r; R_r (155 kOhm) carries both, 1.5 uA, so d_r ~ 0.24 V, and R_x (125 kOhm) puts m_r
-*   0.13 V above, where Mf's drain sits with 58-97 mV above V_DSsat (headroom bench). R_d
-*   (202 kOhm, the same sheet) then carries ~1.15 uA, M1's current and I3's, whatever the sheet.
-XPc1 pc IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPcc1 vcfr vbpc pc VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNfr vcfr vcfr dr VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+*   0.2 uA (kg_boost). A half PMOS unit (4/4 under a 2/2 cascode, the unit's density: 0.25 uA)
+*   into a replica diode Mfr 8/2 (1.25 times Mf's current density: d sits ~7 mV above d_r) whose
+*   source is d_r, and one unit (0.5 uA) into a replica diode Mf2r 8/2 (Mf2's density within the
+*   same factor) whose source is m_r; R_r (310 kOhm) carries both, 0.75 uA, so d_r ~ 0.24 V, and
+*   R_x (250 kOhm) puts m_r 0.13 V above, where Mf's drain sits with 58-97 mV above V_DSsat
+*   (headroom bench). R_d (202 kOhm, the same sheet) then carries ~1.15 uA, M1's current and
+*   I3's, whatever the sheet. Half the first cut's replica (1.5 uA, 16/2 diodes, 155 and
+*   125 kOhm): the same voltages for 0.75 uA less; only gates hang on vcf and vcf2.
+XPc1 pc IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPcc1 vcfr vbpc pc VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNfr vcfr vcfr dr VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPc2 pc2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPc3 pc2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPcc2 vcf2 vbpc pc2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPcc3 vcf2 vbpc pc2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNf2r vcf2 vcf2 mr VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRx mr dr VSS sky130_fd_pr__res_high_po_0p35 l=125
-XRr dr VSS VSS sky130_fd_pr__res_high_po_0p35 l=155
+XNf2r vcf2 vcf2 mr VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRx mr dr VSS sky130_fd_pr__res_high_po_0p35 l=250
+XRr dr VSS VSS sky130_fd_pr__res_high_po_0p35 l=310
 * The vcf line is fed from the replica through ~1-2 MOhm (three nfet_01v8 0.5/20 in series, gates
 *   at VDD, in triode; no DC current flows: only gates hang on vcf). With the couplings Cxn, Cxd
 *   from each n3 and d to vcf in kg_boost, the line follows the common mode of the two sides
@@ -97,12 +101,15 @@ XNv3 nv2 VDD vcf VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=
 XP3r1 vb3 vb3 p3r1 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XP3r2 p3r1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 XNb3 vb3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vbn2: one PMOS unit (0.5 uA) into a long NMOS diode 0.7/20: the tail of kg_cmrep's amplifier
-*   and the gate of the cascodes under its I_Mc replica units.
-XPn2 vbn2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNd2 vbn2 vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* I_cm sinks: four resistor-degenerated units per output on vrep (twice kg_cmrep's Mrep, so I_cm
-*   brings OUT to VDD/2: about 2.5 uA at tt). Unit: nfet_01v8 4/8 over R_cm = 320 kOhm
+* vbn2: a half PMOS unit (4/4, 0.25 uA; no cascode, as before) into a long NMOS diode, two
+*   0.7/20 in series (0.7/40; the kit bins nfet_01v8 only to L = 20): the tail of kg_cmrep's
+*   amplifier (the same stack, 0.25 uA) and the gate of the cascode under its I_Mc replica unit.
+*   Half the first cut's 0.5 uA in each (one 0.7/20 as diode and as tail): 0.5 uA less.
+XPn2 vbn2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNd2a vbn2 vbn2 nd2 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XNd2b nd2 vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* I_cm sinks: four resistor-degenerated units per output on vrep (four times kg_cmrep's Mrep, so I_cm
+*   brings OUT to VDD/2: about 3 uA at tt with R_L = 180 kOhm). Unit: nfet_01v8 4/8 over R_cm = 320 kOhm
 *   (res_high_po_0p35, 0.2 V at 0.63 uA): I_cm's noise current lands on R_L directly; a
 *   resistor-degenerated source is near 4kT/R_cm with the MOS's share divided by
 *   (1 + g_m R_cm)^2 (the long cascoded units it replaces gave 49 uV at fs_hot, these 22);
