@@ -61,32 +61,33 @@ XNsu vbpc st VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.5
 *   1/8 at 0.5 uA (the 8/4 units under the I_f cascodes kept 89-101 mV above V_DSsat at every
 *   corner, headroom bench on the extracted core; 48-57 mV with a 1/6 diode); half the current
 *   saves 0.25 uA, and only gates hang on the line.
-XNpc vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNpc vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPbc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vg1: the gate of the I1 sources (kg_lshift: R1 = 180 kOhm under a pfet_01v8 8/4). A replica at
 *   quarter current: R1r = 720 kOhm under a pfet_01v8 2/4 diode, fed ~0.235 uA by an NMOS 1/8 on
 *   vbn, so the I1 devices sit at the replica's density and drop: I1 ~ 0.94 uA. (At half current,
 *   360 kOhm under 4/4 from a 2/8 sink, it cost 0.235 uA more; only gates hang on vg1.)
 XR1r VDD p1r VSS sky130_fd_pr__res_high_po_0p35 l=720
 XP1r vg1 vg1 p1r VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNg1 vg1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNg1 vg1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vcf, vcf2: the gates of the folded input's stacked common-gate devices Mf (8/2) and Mf2 (4/2) at
-*   0.2 uA (kg_boost). A half PMOS unit (4/4 under a 2/2 cascode, the unit's density: 0.25 uA)
-*   into a replica diode Mfr 8/2 (1.25 times Mf's current density: d sits ~7 mV above d_r) whose
-*   source is d_r, and one unit (0.5 uA) into a replica diode Mf2r 8/2 (Mf2's density within the
-*   same factor) whose source is m_r; R_r (310 kOhm) carries both, 0.75 uA, so d_r ~ 0.24 V, and
-*   R_x (250 kOhm) puts m_r 0.13 V above, where Mf's drain sits with 58-97 mV above V_DSsat
-*   (headroom bench). R_d (202 kOhm, the same sheet) then carries ~1.15 uA, M1's current and
-*   I3's, whatever the sheet. Half the first cut's replica (1.5 uA, 16/2 diodes, 155 and
-*   125 kOhm): the same voltages for 0.75 uA less; only gates hang on vcf and vcf2.
-XPc1 pc IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPcc1 vcfr vbpc pc VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNfr vcfr vcfr dr VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*   0.2 uA (kg_boost). One cascoded PMOS unit (0.5 uA) into a replica diode Mfr 16/2 (1.25 times
+*   Mf's current density: d sits ~7 mV above d_r) whose source is d_r, and one (0.5 uA) into a
+*   replica diode Mf2r 8/2 (Mf2's density within the same factor) whose source is m_r; R_r
+*   (232.5 kOhm) carries both, 1.0 uA, so d_r ~ 0.23 V, and R_x (250 kOhm) puts m_r 0.125 V
+*   above, where Mf's drain sits with 58-97 mV above V_DSsat (headroom bench). R_d (202 kOhm,
+*   the same sheet) then carries ~1.15 uA, M1's current and I3's, whatever the sheet. Whole
+*   units only: a half unit (8/8 under a 4/4 cascode) ran ~14 % under half a unit at fs_hot and
+*   moved d by 12 mV. The first cut fed Mf2r 16/2 from two units (1.5 uA in all); this one
+*   saves 0.5 uA for the same voltages.
+XPc1 pc IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPcc1 vcfr vbpc pc VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNfr vcfr vcfr dr VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPc2 pc2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPcc2 vcf2 vbpc pc2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNf2r vcf2 vcf2 mr VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRx mr dr VSS sky130_fd_pr__res_high_po_0p35 l=250
-XRr dr VSS VSS sky130_fd_pr__res_high_po_0p35 l=310
+XRr dr VSS VSS sky130_fd_pr__res_high_po_0p35 l=232.5
 * The vcf line is fed from the replica through ~1-2 MOhm (three nfet_01v8 0.5/20 in series, gates
 *   at VDD, in triode; no DC current flows: only gates hang on vcf). With the couplings Cxn, Cxd
 *   from each n3 and d to vcf in kg_boost, the line follows the common mode of the two sides
@@ -96,16 +97,18 @@ XNv1 vcfr VDD nv1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd
 XNv2 nv1 VDD nv2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XNv3 nv2 VDD vcf VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * vb3: the gate of the I3 sources (kg_boost: two pfet_01v8 1/20 in series at 0.2 uA): two
-*   pfet_01v8 2.5/20 in series as a diode at VDD, fed 0.5 uA by an NMOS 2/8 on vbn (V_SG ~ 1.4 V
-*   at ss -10 C, which leaves the sink ~0.2 V).
-XP3r1 vb3 vb3 p3r1 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XP3r2 p3r1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=20 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-XNb3 vb3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   pfet_01v8 1.25/20 in series as a diode at VDD (I3's density), fed 0.25 uA by an NMOS 2/16
+*   (half the vbn diode's W/L) on vbn (V_SG ~ 1.4 V at ss -10 C, which leaves the sink ~0.2 V).
+*   The first cut ran this branch at 0.5 uA (2.5/20 pair, 2/8 sink); only gates hang on vb3.
+XP3r1 vb3 vb3 p3r1 VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XP3r2 p3r1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.25 L=20 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XNb3 vb3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * vbn2: a half PMOS unit (4/4, 0.25 uA; no cascode, as before) into a long NMOS diode, two
 *   0.7/20 in series (0.7/40; the kit bins nfet_01v8 only to L = 20): the tail of kg_cmrep's
 *   amplifier (the same stack, 0.25 uA) and the gate of the cascode under its I_Mc replica unit.
 *   Half the first cut's 0.5 uA in each (one 0.7/20 as diode and as tail): 0.5 uA less.
-XPn2 vbn2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPn2 vbn2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNd2a vbn2 vbn2 nd2 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XNd2b nd2 vbn2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=20 nf=1 ad=0.2 as=0.2 pd=1.98 ps=1.98
 * I_cm sinks: four resistor-degenerated units per output on vrep (four times kg_cmrep's Mrep, so I_cm

@@ -71,14 +71,16 @@ XNccasa_2 OUTP cga xca VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1
 *   (gm/ID ~ 22/V), so that x = V_GS(MA) is as low as it goes: 0.39 V at tt and fs_hot, 0.45 V
 *   at ss_cold (headroom bench x_lo_v). x - with Mcas's V_DSsat - is the floor under fb
 *   (review W5): 2 x 5/1 left Mcas 49 mV at fs_hot (extracted core), 3 x 5/1 70 mV (schematic).
-*   MAL 4 x 0.8/4 pfet_01v8 on vbp (0.17-0.19 uA a finger) as its load: gain ~ 40 dB.
+*   MAL 4 x 0.42/4 pfet_01v8 on vbp (~0.07 uA a finger, 0.3 uA a side) as its load: gain ~ 40 dB
+*   (weak inversion: g_m r_o does not fall with the current). 4 x 0.8/4 drew 0.5 uA a side; the
+*   narrower fingers save 0.4 uA in all and put x ~ 15 mV lower, which Mcas's margin gains.
 XNAa_1 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNAa_2 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNAa_3 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPALa_1 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPALa_2 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPALa_3 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPALa_4 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALa_1 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPALa_2 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPALa_3 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPALa_4 cgoa vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Ccg: MIM 8 x 8 um (about 0.13 pF) on the cascode gates: the active-cascode loop crossed at
 *   23 MHz with 42-46 deg; with Ccg it crosses at ~8 MHz with ~75 deg (loop bench).
 XCcga cga VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
@@ -108,9 +110,9 @@ XNccasb_2 OUTN cgb xcb VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1
 XNAb_1 cgob xb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNAb_2 cgob xb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNAb_3 cgob xb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPALb_1 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPALb_2 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPALb_3 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XPALb_4 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XPALb_1 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPALb_2 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPALb_3 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPALb_4 cgob vbp VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCcgb cgb VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 .ends kg_boost
