@@ -3,42 +3,53 @@
     python3 layout/degen.py            # writes build/lay_r/kg_degen.gds
     draw_degen() -> (cell, ports)      # ports: name -> (layer, x, y) in um, a point on the port's metal
 
-Netlist: circuit/kg_degen.spice (circuit/gen_kg_degen.py): 136 units Aa -> Ab with taps ta1..ta7
-(P_A units from Aa) and tb1..tb7 (P_B units from Ab), two loads of 108 units VDD -> OUTP and
-VDD -> OUTN. Every unit is passives.res_unit(); the dummies are passives.res_dummy() on VSS.
+Netlist: circuit/kg_degen.spice (circuit/gen_kg_degen.py): 272 units Aa -> Ab with taps ta1..ta7
+(P_A units from Aa) and tb1..tb7 (P_B units from Ab), two loads of 216 units VDD -> OUTP and
+VDD -> OUTN. Every unit is passives.res_unit() (W 1.41, L = UNIT_L = 2.41 um, read from the
+generator); the dummies are passives.res_dummy() on VSS.
 
-Floorplan. The units lie along x, in 12 columns of 38 slots (pitch 11.5 um in x, 1.89 um in y:
-the unit's 10.995 um of poly and 1.41 um width, 0.48 um apart, poly.9). Columns -1 and 10 and
-slots -1 and 36 are dummies, a ring around the active 10 x 36. Active columns, left to right:
+Floorplan. The units lie along x, one a slot, in 12 columns of 74 slots (pitch 7.075 um in x,
+1.89 um in y: the unit's 6.57 um of poly and 1.41 um width, 0.505 and 0.48 um apart, poly.9).
+Columns -1 and 10 and slots -1 and 72 are dummies, a ring around the active 10 x 72. Active
+columns, left to right:
 
     col   0   1    2   3   4    5    6   7   8    9
           L   Sa1  L   L   Sa2  Sb2  L   L   Sb1  L
 
-- L (load): both loads in ABBA order up the column (OUTP's load at slots 0,3,4,7,..,35; OUTN's at
-  1,2,5,6,..,34), 18 units each, so each column holds the two loads with one centroid (its
-  centre). Six load columns, symmetric about the array's centre line: each load's centroid is
-  the array's centre.
-- Sa1/Sa2: string units 1..34 (slot k) and 35..68 (slot 69-k); slots 0 and 35 are dummies.
-  Sb1/Sb2 are their images through the array's centre point (col 9-c, slot 35-s, heads swapped):
-  b-unit k (k units from Ab) sits opposite a-unit k, so the section selected by every code,
-  the units past ta_c and tb_c, has its centroid at the array's centre.
+- L (load): both loads in ABBA order up the column, 36 units each, so each column holds the two
+  loads with one centroid (its centre). Six load columns, symmetric about the array's centre
+  line: each load's centroid is the array's centre. In columns 0, 2, 3 OUTP's load sits at slots
+  0,3,4,7,..,71 and OUTN's at 1,2,5,6,..,70; columns 6, 7, 9 are their mirror images (OUTN's
+  load at 0,3,4,7,..), so that the two loads, with their straps, links and ends, are mirror
+  images of each other about the centre line.
+- Sa1/Sa2: string units 1..68 (slot k + 1) and 69..136 (slot 138 - k); slots 0, 1, 70 and 71 are
+  dummies. Sb1/Sb2 are their images through the array's centre point (col 9-c, slot 71-s, heads
+  swapped): b-unit k (k units from Ab) sits opposite a-unit k, so the section selected by every
+  code, the units past ta_c and tb_c, has its centroid at the array's centre.
+  Each unit of the former string of 136 (two half-length units now) fills two neighbouring
+  slots of the same column, so every tap, those of codes 5 and 7 at odd unit counts included,
+  sits on a strap between two slots like any other node.
 Units of one load in a column are joined on met2 straps along two x-tracks of the head column
-(OUTP's load on track O, OUTN's on track I; the string's on I), each head with one via1 array:
-every unit has the same head contacts. A load strap spans 1 or 3 slots (4 or 8 squares of
-0.9 um met2), a string strap 1 slot: at the kit's 0.125 ohm/sq for met2 the difference is
-about 0.4 ohm a unit against 1852, 0.02 % of the ratio. Column segments are chained through
+(the load at 0,3,4,7,.. on track O, the other on track I; the string's on I), each head with one
+via1 array: every unit has the same head contacts. A load strap spans 1 or 3 slots (4 or 8
+squares of 0.9 um met2), a string strap 1 slot: at the kit's 0.125 ohm/sq for met2 the
+difference is about 0.4 ohm a unit against 833, 0.05 % of the ratio. Column segments are chained through
 met3 links in a channel below and one above the array (load columns alternate direction),
-risers on met2. 104 dummies: columns -1 and 10, slots -1 and 36, slots 0 and 35 of the
-string columns, each with met1 over both heads, tied to the p-tap ring (VSS).
+risers on met2. Both loads start at the bottom (VDD) and end at the bottom (OUTP, OUTN): OUTP's
+load runs through columns 9 7 6 3 2 0, OUTN's through 0 2 3 6 7 9, so that each output leaves
+the array at its own side (OUTP west, OUTN east), next to the amplifier below. 184 dummies:
+columns -1 and 10, slots -1 and 72, slots 0, 1, 70 and 71 of the string columns, each with met1
+over both heads, tied to the p-tap ring (VSS).
 
 Ports. The 16 string lines (Aa, ta1..ta7, Ab, tb1..tb7) run on met2 the full height of their
 column, whatever the height of their node, so that the a and b lines carry equal wire
-capacitance, and end at the bottom edge (pins there). Five body tracks per column carry met2,
-string lines or VSS lines, so that every unit has the same metal over it. OUTP and OUTN leave
-at the top edge on met2, VDD is a met3 bar along the top edge; VSS is the p-tap ring (met1)
-around the units. The block is 139.525 x 81.720 um, lower-left corner at (0, 0).
+capacitance, and end at the bottom edge (pins there). Every active column carries five met2
+body tracks (0.3 um at 0.45 pitch over the 2.41 um body, between the heads' inner tracks):
+string lines, the mid-string link or VSS lines, so that every unit has the same metal over it.
+OUTP and OUTN leave at the bottom edge on met2; VDD is a met3 bar along the bottom edge, under
+the bottom channel; VSS is the p-tap ring (met1) around the units. The block's size is printed
+by python3 layout/degen.py; its lower-left corner is at (0, 0).
 """
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -54,31 +65,39 @@ except ImportError:
 
 # ---------------------------------------------------------------- array geometry (nm)
 PY = P.RES_W + P.RES_SPACE          # 1.89 um slot pitch: poly.9 0.48 between units
-PX = 11500                          # column pitch: 10.995 poly + 0.505 (poly.9 0.48)
-NSLOT = 36                          # active slots a column (0..35); dummies at -1 and 36
+PX = P.UNIT_LEN + 505               # column pitch: 6.57 poly + 0.505 (poly.9 0.48; the heads'
+                                    # met2 tracks 0.605 apart, m2.2)
+NSLOT = 72                          # active slots a column (0..71); dummies at -1 and 72
 NCOL = 10                           # active columns (0..9); dummies at -1 and 10
 KIND = ["L", "Sa1", "L", "L", "Sa2", "Sb2", "L", "L", "Sb1", "L"]
 W2 = P.RES_W // 2
 
-# Body-region met2 lines (the 16 string lines and the mid-string link), 0.3 wide, 0.6 pitch,
-# between the inner head tracks (m2.2 0.14 to track I): tracks 0..10 in unit x.
+# Body-region met2 lines (the 16 string lines, the mid-string link and VSS lines), 0.3 wide,
+# 0.45 pitch (0.15 apart, m2.2 0.14), five over the 2.41 um body, centred on it: 0.145 from the
+# heads' inner tracks I (m2.2).
 LINE_W = 300
-LINE_X0 = P.TRACK_I[1] - P.HEAD + P.M2_SP   # 0.15 um into the body
-LINE_PITCH = 600
-N_LINES = 11
-if LINE_X0 + LINE_PITCH * (N_LINES - 1) + LINE_W + P.M2_SP > P.RES_L - (P.TRACK_I[1] - P.HEAD):
-    raise SystemExit("body tracks: the last line comes within m2.2 of the right head's track I")
-# Every active column carries met2 lines on the same five body tracks (a set that is its own
-# image, i <-> 10 - i), so that every unit, string or load, has the same metal over its body;
-# a track that carries no string line carries a VSS line. Body-track of each string line:
-# col 1 and its image col 8, col 4 and its image col 5.
-LINE_SET = (0, 3, 5, 7, 10)
-LINE_TRACK = {"Aa": (1, 0), "ta1": (1, 3), "ta2": (1, 5), "ta3": (1, 7),
-              "Ab": (8, 10), "tb1": (8, 7), "tb2": (8, 5), "tb3": (8, 3),
-              "ta4": (4, 0), "ta5": (4, 3), "ta6": (4, 5), "ta7": (4, 7), "mid": (4, 10),
-              "tb4": (5, 10), "tb5": (5, 7), "tb6": (5, 5), "tb7": (5, 3)}
+LINE_PITCH = 450
+N_LINES = 5
+LINE_SPAN = LINE_PITCH * (N_LINES - 1) + LINE_W
+LINE_X0 = (P.RES_L - LINE_SPAN) // 10 * 5                  # 0.155 um into the body
+if LINE_X0 - (P.TRACK_I[1] - P.HEAD) < P.M2_SP:
+    raise SystemExit("body tracks: the outer lines come within m2.2 of the heads' track I")
+if (P.RES_L - LINE_SPAN) % 10:
+    raise SystemExit("body tracks: the set of lines cannot be centred on the body (5 nm grid)")
+# Every active column carries met2 lines on all five body tracks (a set that is its own image,
+# i <-> 4 - i), so that every unit, string or load, has the same metal over its body; a track
+# that carries no string line carries a VSS line. Body track of each string line: col 1 and its
+# image col 8, col 4 and its image col 5 (the mid link's image, col 5 track 0, is a VSS line).
+LINE_SET = tuple(range(N_LINES))
+LINE_TRACK = {"Aa": (1, 0), "ta1": (1, 1), "ta2": (1, 2), "ta3": (1, 3),
+              "Ab": (8, 4), "tb1": (8, 3), "tb2": (8, 2), "tb3": (8, 1),
+              "ta4": (4, 0), "ta5": (4, 1), "ta6": (4, 2), "ta7": (4, 3), "mid": (4, 4),
+              "tb4": (5, 4), "tb5": (5, 3), "tb6": (5, 2), "tb7": (5, 1)}
 if any(t not in LINE_SET for _, t in LINE_TRACK.values()):
     raise SystemExit("LINE_TRACK: a string line off the five body tracks")
+for _a, _b in [("Aa", "Ab")] + [(f"ta{c}", f"tb{c}") for c in range(1, 8)]:
+    if LINE_TRACK[_b] != (NCOL - 1 - LINE_TRACK[_a][0], N_LINES - 1 - LINE_TRACK[_a][1]):
+        raise SystemExit(f"LINE_TRACK: the line of {_b} is not the image of {_a}'s")
 
 RING_GAP = P.RES_SPACE              # poly.9: tap 0.48 from the poly resistors
 CH_GAP = 600                        # from the ring's metal to the first channel track
@@ -88,21 +107,22 @@ EDGE = 600                          # channel's last track to the block's edge
 VDD_W = 1000                        # the VDD bar on met3
 STUB_W = 500                        # met3 stub from a node to its line
 
-# the tap table, read from the netlist generator so that the layout follows it
-_spec = importlib.util.spec_from_file_location(
-    "gen_kg_degen", Path(__file__).resolve().parents[1] / "circuit" / "gen_kg_degen.py")
-G = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(G)
+# the unit and the tap table, read from the netlist generator so that the layout follows it
+G = P.GEN
 
 N_STRING = G.N_STRING
 N_LOAD = G.N_LOAD
 HALF = N_STRING // 2
-if (N_STRING, N_LOAD, HALF) != (136, 108, 68):
-    raise SystemExit("degen.py is drawn for 136 string units (68 a side) and 108-unit loads")
+Q = HALF // 2                       # string units a column: 68
+S_LO = (NSLOT - Q) // 2             # string columns: units at slots S_LO..S_HI (2..69)
+S_HI = S_LO + Q - 1
+if (N_STRING, N_LOAD, HALF, Q) != (272, 216, 136, 68) or P.RES_L != 2410:
+    raise SystemExit("degen.py is drawn for 272 string units of 2.41 um (136 a side, 68 a "
+                     "column) and 216-unit loads (36 of each in each of six columns)")
 
 
 def node_name(n):
-    """String node n (0..136 from Aa), named as the netlist names it."""
+    """String node n (0..N_STRING from Aa), named as the netlist names it."""
     for c in range(1, 8):
         if n == G.P_A[c]:
             return f"ta{c}"
@@ -145,66 +165,77 @@ def plan():
       straps: [(col, side, track, s_lo, s_hi, net)]
       ends:   {(col, side, track, slot): net}    heads that leave their column segment
       snode:  {n: ('strap', col, side, track, s_lo, s_hi) | ('end', col, side, track, slot)}
+      lends:  {(net_kind, col, 'lo' | 'hi'): (col, side, track, slot)}  each load's ends
     The order in which the column segments are chained is drawn in _draw (the channel links).
     """
-    units, straps, ends, snode = {}, [], {}, {}
+    units, straps, ends, snode, lends = {}, [], {}, {}, {}
     for col, kind in enumerate(KIND):
         if kind == "L":
-            a = [s for s in range(NSLOT) if s % 4 in (0, 3)]       # OUTP's load, track O
-            b = [s for s in range(NSLOT) if s % 4 in (1, 2)]       # OUTN's load, track I
-            for s in a:
-                units[(col, s)] = ("LP", "O")
-            for s in b:
-                units[(col, s)] = ("LN", "I")
-            for i, (s0, s1) in enumerate(zip(a, a[1:])):
-                straps.append((col, "r" if i % 2 == 0 else "l", "O", s0, s1, ("LP", col, i)))
-            for i, (s0, s1) in enumerate(zip(b, b[1:])):
-                straps.append((col, "l" if i % 2 == 0 else "r", "I", s0, s1, ("LN", col, i)))
-            ends[(col, "l", "O", a[0])] = ("LP", col, "lo")
-            ends[(col, "l", "O", a[-1])] = ("LP", col, "hi")
-            ends[(col, "r", "I", b[0])] = ("LN", col, "lo")
-            ends[(col, "r", "I", b[-1])] = ("LN", col, "hi")
+            # ABBA: the load at slots 0,3,4,7,.. strapped on track O with its ends on the left
+            # head, the other at 1,2,5,6,.. on track I, ends on the right; in the right half
+            # the mirror image (OUTN's load on O, ends right; OUTP's on I, ends left), so that
+            # the two loads, their links and their ends are mirror images of each other
+            outer = [s for s in range(NSLOT) if s % 4 in (0, 3)]
+            inner = [s for s in range(NSLOT) if s % 4 in (1, 2)]
+            if col < NCOL // 2:
+                sets = (("LP", outer, "O", "l"), ("LN", inner, "I", "r"))
+            else:
+                sets = (("LN", outer, "O", "r"), ("LP", inner, "I", "l"))
+            for net, slots, track, eside in sets:
+                other = "r" if eside == "l" else "l"
+                for s in slots:
+                    units[(col, s)] = (net, track)
+                for i, (s0, s1) in enumerate(zip(slots, slots[1:])):
+                    straps.append((col, other if i % 2 == 0 else eside, track, s0, s1,
+                                   (net, col, i)))
+                for end, slot in (("lo", slots[0]), ("hi", slots[-1])):
+                    ends[(col, eside, track, slot)] = (net, col, end)
+                    lends[(net, col, end)] = (col, eside, track, slot)
             continue
-        # string column: 34 units at slots 1..34
+        # string column: Q units at slots S_LO..S_HI
         half = kind[1]               # 'a' or 'b'
         part = int(kind[2])          # 1 (outer units) or 2 (inner units)
-        for s in range(1, NSLOT - 1):
+        for s in range(S_LO, S_HI + 1):
             units[(col, s)] = ("S", "I")
-        for s in range(1, NSLOT - 2):
-            # pair (s, s+1): Sa columns strap on the right for odd s, Sb (the images) on the left
-            odd = s % 2 == 1
-            side = ("r" if odd else "l") if half == "a" else ("l" if odd else "r")
+        for s in range(S_LO, S_HI):
+            # pair (s, s+1): Sa columns strap on the right for even s - S_LO, Sb (the images)
+            # on the left
+            first = (s - S_LO) % 2 == 0
+            side = ("r" if first else "l") if half == "a" else ("l" if first else "r")
             # string node between the two units
             if half == "a":
-                # a-unit k at slot k (Sa1) or at slot 69 - k (Sa2)
-                n = s if part == 1 else 68 - s
+                # a-unit k at slot S_LO + k - 1 (Sa1) or at slot S_HI + 1 + Q - k (Sa2)
+                n = s - S_LO + 1 if part == 1 else Q + S_HI - s
             else:
-                # b-index j at slot 35 - j (Sb1) or j - 34 (Sb2); b-node j = string node 136 - j
-                j = (NSLOT - 1 - (s + 1)) if part == 1 else 34 + s
-                n = N_STRING - j
+                # the image strap (NSLOT-2-s, NSLOT-1-s) in Sa1/Sa2 joins a-node m; here the
+                # b-node m, string node N_STRING - m
+                si = NSLOT - 2 - s
+                m = si - S_LO + 1 if part == 1 else Q + S_HI - si
+                n = N_STRING - m
             straps.append((col, side, "I", s, s + 1, ("S", n)))
             snode[n] = ("strap", col, side, "I", s, s + 1)
         eside = "l" if half == "a" else "r"
-        lo_slot, hi_slot = 1, NSLOT - 2
         if half == "a":
-            n_lo, n_hi = (0, 34) if part == 1 else (68, 34)
+            # Sa1: Aa at slot S_LO, node Q at S_HI; Sa2: a-unit Q+1 at S_HI (node Q), the mid
+            # node HALF at S_LO
+            n_lo, n_hi = (0, Q) if part == 1 else (HALF, Q)
         else:
-            n_lo, n_hi = (N_STRING - 34, N_STRING) if part == 1 else (N_STRING - 34, HALF)
-        # Sb1: b-unit 34 at slot 1 (b-node 34), b-unit 1 at slot 34 (Ab);
-        # Sb2: b-unit 35 at slot 1 (b-node 34), b-unit 68 at slot 34 (the mid node 68)
-        for slot, n in ((lo_slot, n_lo), (hi_slot, n_hi)):
+            # Sb1: b-unit Q at slot S_LO (b-node Q), b-unit 1 at S_HI (Ab);
+            # Sb2: b-unit Q+1 at slot S_LO (b-node Q), b-unit HALF at S_HI (the mid node)
+            n_lo, n_hi = (N_STRING - Q, N_STRING) if part == 1 else (N_STRING - Q, HALF)
+        for slot, n in ((S_LO, n_lo), (S_HI, n_hi)):
             ends[(col, eside, "I", slot)] = ("S", n)
-            # nodes 34 and 102 end two columns each: their lines are drawn in Sa1 and Sb1
+            # nodes Q and N_STRING - Q end two columns each: their lines are drawn in Sa1 and Sb1
             if part == 1:
                 snode[n] = ("end", col, eside, "I", slot)
             else:
                 snode.setdefault(n, ("end", col, eside, "I", slot))
-    return dict(units=units, straps=straps, ends=ends, snode=snode)
+    return dict(units=units, straps=straps, ends=ends, snode=snode, lends=lends)
 
 
 def check_plan(pl):
-    """Walk the drawn chains and compare them with the netlist: 136 string units Aa..Ab in
-    order, two loads of 108, every tap at its unit boundary."""
+    """Walk the drawn chains and compare them with the netlist: N_STRING string units Aa..Ab
+    in order, two loads of N_LOAD, every tap at its unit boundary."""
     # unit adjacency: each strap joins two units' heads; ends leave the column
     heads = {}
     for (col, side, track, s0, s1, net) in pl["straps"]:
@@ -240,7 +271,7 @@ def check_plan(pl):
             raise SystemExit(f"string unit at col {col} slot {s} joins nodes {a} and {b}")
         seen.add(b)
     if seen != set(range(1, N_STRING + 1)):
-        raise SystemExit("string: not every unit 1..136 is drawn once")
+        raise SystemExit(f"string: not every unit 1..{N_STRING} is drawn once")
     for name in ["Aa", "Ab"] + [f"t{h}{c}" for h in "ab" for c in range(1, 8)]:
         if not any(node_name(n) == name for n in pl["snode"]):
             raise SystemExit(f"string: node {name} has no place")
@@ -257,7 +288,7 @@ def centroids(pl):
     out = {}
     for k in ("LP", "LN"):
         out[k] = mean([cs for cs, v in pl["units"].items() if v[0] == k])
-    # string unit n (1..136) position: its two heads carry nodes n-1 and n
+    # string unit n (1..N_STRING) position: its two heads carry nodes n-1 and n
     pos = {}
     nodes = {}
     for (col, side, track, s0, s1, net) in pl["straps"]:
@@ -320,35 +351,36 @@ def _draw(labels):
         col, side, track, slot = e
         return track_abs(col, side, track)
 
-    lp_order = [0, 2, 3, 6, 7, 9]
-    ln_order = [9, 7, 6, 3, 2, 0]
+    # Both loads enter at the bottom (VDD) and leave at the bottom (OUT): column i of the
+    # order is entered at the bottom for even i and left at the top, so links alternate
+    # top, bottom, top, ...; OUTP's load ends in column 0 (west), OUTN's in column 9 (east).
+    lp_order = [9, 7, 6, 3, 2, 0]
+    ln_order = [0, 2, 3, 6, 7, 9]
     top, bot = [], []     # (x0, x1, [ends], net)
 
     def link(chan, ends_, net):
         xs = [x for e in ends_ for x in riser_x(e)]
         chan.append((min(xs), max(xs), ends_, net))
 
-    # loads: column i of the order is entered at the top for even i (VDD side) and left
-    # at the bottom, so links alternate bottom, top, bottom, ...
-    for name, order, side, track, lo, hi in (("LP", lp_order, "l", "O", 0, NSLOT - 1),
-                                             ("LN", ln_order, "r", "I", 1, NSLOT - 2)):
+    le = pl["lends"]
+    for name, order in (("LP", lp_order), ("LN", ln_order)):
         for i, (c0, c1) in enumerate(zip(order, order[1:])):
-            if i % 2 == 0:
-                link(bot, [(c0, side, track, lo), (c1, side, track, lo)], f"{name}{i}")
-            else:
-                link(top, [(c0, side, track, hi), (c1, side, track, hi)], f"{name}{i}")
-    # string: ta3 (col 1 top -> col 4 top), tb3 (col 8 bottom -> col 5 bottom),
-    # mid node 68: col 4 slot 1 through its body line to the top, to col 5 slot 34
-    link(top, [(1, "l", "I", NSLOT - 2), (4, "l", "I", NSLOT - 2)], "ta3")
-    link(bot, [(8, "r", "I", 1), (5, "r", "I", 1)], "tb3")
+            end = "hi" if i % 2 == 0 else "lo"
+            link(top if end == "hi" else bot, [le[(name, c0, end)], le[(name, c1, end)]],
+                 f"{name}{i}")
+    # string: node Q (ta3, col 1 top -> col 4 top), node N_STRING - Q (tb3, col 8 bottom ->
+    # col 5 bottom), mid node: col 4 slot S_LO through its body line to the top, to col 5 slot S_HI
+    link(top, [(1, "l", "I", S_HI), (4, "l", "I", S_HI)], node_name(Q))
+    link(bot, [(8, "r", "I", S_LO), (5, "r", "I", S_LO)], node_name(N_STRING - Q))
     mx = line_abs(*LINE_TRACK["mid"])
     m5 = track_abs(5, "r", "I")
-    top.append((min(mx[0], m5[0]), max(mx[1], m5[1]), [("line", "mid"), (5, "r", "I", NSLOT - 2)],
+    top.append((min(mx[0], m5[0]), max(mx[1], m5[1]), [("line", "mid"), (5, "r", "I", S_HI)],
                 "mid"))
     t_top, n_top = _alloc(top)
     t_bot, n_bot = _alloc(bot)
 
-    # vertical stack (field coordinates): bottom channel, ring, field, ring, top channel, VDD
+    # vertical stack (field coordinates): edge, VDD bar, bottom channel, ring, field, ring,
+    # top channel, edge
     ring_lo = (-RING_GAP - P.PTAP_W, -RING_GAP)
     ring_hi = (FIELD_Y1 + RING_GAP, FIELD_Y1 + RING_GAP + P.PTAP_W)
     ring_l = (-RING_GAP - P.PTAP_W, -RING_GAP)
@@ -362,9 +394,9 @@ def _draw(labels):
         y0 = ring_hi[1] + CH_GAP + t * CH_PITCH
         return y0, y0 + CH_W
 
-    vdd_y = (top_track_y(n_top)[0] + 200, top_track_y(n_top)[0] + 200 + VDD_W)
-    y_top = vdd_y[1] + EDGE
-    y_bot = bot_track_y(n_bot - 1)[0] - EDGE
+    vdd_y = (bot_track_y(n_bot)[1] - 200 - VDD_W, bot_track_y(n_bot)[1] - 200)
+    y_top = top_track_y(n_top - 1)[1] + EDGE
+    y_bot = vdd_y[0] - EDGE
     x_lo = ring_l[0] - P.PSDM_TAP
     x_hi = ring_r[1] + P.PSDM_TAP
     OX, OY = -x_lo, -y_bot      # block origin at its lower-left corner
@@ -415,7 +447,8 @@ def _draw(labels):
         P.ptap_strip(cell, x0 + OX, y0 + OY, x1 + OX, y1 + OY, psdm=False)
 
     # ---- dummies to VSS: met1 from each ring-row dummy to the ring, columns -1/10 to the side
-    # strips, and the string columns' slot-0/35 dummies to the ring-row dummy beside them
+    # strips, and the string columns' dummies (slots 0..S_LO-1 and S_HI+1..NSLOT-1) to the
+    # ring-row dummy beside them
     mid_body = P.RES_L // 10 * 5      # body middle on the 5 nm grid
     for col in range(-1, NCOL + 1):
         ox = unit_origin(col, 0)[0]
@@ -423,8 +456,8 @@ def _draw(labels):
         R(tech.MET1, x0, ring_lo[1] - 10, x1, slot_y(-1))
         R(tech.MET1, x0, slot_y(NSLOT), x1, ring_hi[0] + 10)
         if 0 <= col < NCOL and KIND[col] != "L":
-            R(tech.MET1, x0, slot_y(-1), x1, slot_y(0))
-            R(tech.MET1, x0, slot_y(NSLOT - 1), x1, slot_y(NSLOT))
+            R(tech.MET1, x0, slot_y(-1), x1, slot_y(S_LO - 1))
+            R(tech.MET1, x0, slot_y(S_HI + 1), x1, slot_y(NSLOT))
     for slot in range(-1, NSLOT + 1):
         y = slot_y(slot)
         lx = unit_origin(-1, 0)[0] + P.POLY_X0 + P.PAD_U[0] + 10
@@ -462,7 +495,7 @@ def _draw(labels):
             for e in ends_:
                 if e[0] == "line":
                     lx0, lx1 = line_abs(*LINE_TRACK[e[1]])
-                    R(tech.MET2, lx0, slot_y(1) - P.PAD_Y, lx1, yb)
+                    R(tech.MET2, lx0, slot_y(S_LO) - P.PAD_Y, lx1, yb)
                     via2(lx0, lx1, (ya + yb) // 2)
                     continue
                 ex0, ex1 = riser_x(e)
@@ -470,20 +503,24 @@ def _draw(labels):
                 riser(e, far)
                 via2(ex0, ex1, (ya + yb) // 2)
 
-    # ---- VDD bar: OUTP's load enters column 0 at its top end, OUTN's column 9
-    R(tech.MET3, track_abs(0, "l", "O")[0], vdd_y[0], track_abs(9, "r", "I")[1], vdd_y[1])
-    for e in ((0, "l", "O", NSLOT - 1), (9, "r", "I", NSLOT - 2)):
-        riser(e, vdd_y[1])
+    # ---- VDD bar (bottom edge): OUTP's load enters column 9 at its bottom end (left head,
+    # track I, slot 1), OUTN's column 0 (right head, track I, slot 1)
+    vdd_in = (le[("LP", lp_order[0], "lo")], le[("LN", ln_order[0], "lo")])
+    vx0 = min(riser_x(e)[0] for e in vdd_in)
+    vx1 = max(riser_x(e)[1] for e in vdd_in)
+    R(tech.MET3, vx0, vdd_y[0], vx1, vdd_y[1])
+    for e in vdd_in:
+        riser(e, vdd_y[0])
         via2(*riser_x(e), (vdd_y[0] + vdd_y[1]) // 2)
-    vx0 = track_abs(0, "l", "O")[0]
-    vx1 = track_abs(9, "r", "I")[1]
     pin("VDD", tech.MET3_LABEL, tech.MET3_PIN, tech.MET3, vx0, vdd_y[0], vx1, vdd_y[1])
 
-    # ---- OUTP (column 9, slot 35, left head, track O) and OUTN (column 0, slot 34, right, I)
-    for name, e in (("OUTP", (9, "l", "O", NSLOT - 1)), ("OUTN", (0, "r", "I", NSLOT - 2))):
-        riser(e, y_top)
+    # ---- OUTP (column 0, slot 0, left head, track O) and OUTN (column 9, slot 0, right head,
+    # track O), down to the bottom edge under the VDD bar
+    for name, e in (("OUTP", le[("LP", lp_order[-1], "lo")]),
+                    ("OUTN", le[("LN", ln_order[-1], "lo")])):
+        riser(e, y_bot)
         x0, x1 = riser_x(e)
-        pin(name, tech.MET2_LABEL, tech.MET2_PIN, tech.MET2, x0, y_top - 500, x1, y_top)
+        pin(name, tech.MET2_LABEL, tech.MET2_PIN, tech.MET2, x0, y_bot, x1, y_bot + 500)
 
     # ---- the 16 string lines: full column height on met2, a met3 stub from the node
     for n, where in sorted(pl["snode"].items()):

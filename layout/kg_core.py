@@ -6,34 +6,39 @@ kg_lshift and kg_mirror in one column about one vertical axis, with the wiring b
 Floorplan, north to south; every block is centred on the axis of its own a/b symmetry, so that
 the wiring of side b is the mirror image of side a's (side a west):
 
-    OUTN, OUTP   met4 along the north edge, down onto the load risers at kg_degen's top
-    kg_degen     the string and the loads; its 16 string lines leave its south edge on met2
-    fan-in       8 met3 tracks that bring the string lines (x 26.4..112.9 of kg_degen) onto
-                 the switch taps (2 um pitch); no two lines cross
+    kg_degen     the string and the loads (86.4 x 149.2 um, the core's width); its 16 string
+                 lines, OUTP and OUTN (the loads' ends) and its VDD bar are at its south edge
+    fan-in       8 met3 tracks that bring the string lines onto the switch taps (2 um pitch);
+                 no line's met2 drop meets another's riser (a line takes a lower track than the
+                 one whose drop its riser would meet); OUTP and OUTN turn in from the side lanes
+                 on met4 at the top track, under kg_degen's output risers
     kg_switch    mirrored north-south: its taps face the string, its gates and fb buses face
                  south; fba and fbb go west and east on met3 and down onto kg_boost's fb verticals
     s-channel    s0..s7 on met2 to the west edge
     kg_boost     bias and cascode-gate tracks leave its west edge on met2 (cgob, cgb its east
                  edge); VDD enters its two side straps on met2
-    channel A    kg_boost's south ports and kg_lshift's: d (one jog), A (west or east, then up
-                 beside kg_boost to the string end), n3 and vip to the side edges, x and xc down
-                 beside kg_lshift, OUTP/OUTN on met4 to the side trunks
+    side lanes   between kg_boost (and the switch) and the side edges, from the edge in: OUT on
+                 met4, the VDD trunk on met3 (a shield between the two), A on met3 up to the
+                 fan-in track of the string end's line
+    channel A    kg_boost's south ports and kg_lshift's: d (one jog), A (out to its lane), n3
+                 and vip to the side edges, x and xc down beside kg_lshift, OUTP/OUTN on one
+                 met4 track out to their lanes (OUTP west, OUTN east: they never cross)
     kg_lshift    mirrored north-south: its ports face kg_boost, its VDD rail and vg1 face south
     channel B    x, xc and the Mg gates (g3) between the side verticals and kg_mirror's north
                  end (xa and xca change order here); vg1 to the west edge
     kg_mirror    its p-tap ring is the core's south edge (VSS)
 
 Layers of the wiring: met2 runs east-west and met3 north-south, so that two wires that cross
-are always on two layers; met4 carries OUTP/OUTN (channel A, side trunks over kg_degen's dummy columns, north
-edge) and the VDD feed of kg_lshift's rail. VDD: met3 trunks over kg_degen's outer dummy
-columns, fed to kg_degen's VDD bar (met3), kg_boost's side straps (met2, via1) and kg_lshift's
-rail (met4, via3). VSS: met1 straps on the axis join the p-tap rings and strips of the five
-blocks from kg_degen's ring down to kg_mirror's.
+are always on two layers; met4 carries OUTP/OUTN (channel A, the side lanes, the top fan-in
+track) and the VDD feed of kg_lshift's rail. VDD: met3 trunks in the side lanes, fed to
+kg_degen's VDD bar (met3, extended to both side edges), kg_boost's side straps (met2, via1) and
+kg_lshift's rail (met4, via3). VSS: met1 straps on the axis join the p-tap rings and strips of
+the five blocks from kg_degen's ring down to kg_mirror's.
 
 Ports (every one labelled on metal at the outline):
-    west edge   s0..s7, vbpc vbp vb3 vcf vcf2 (kg_boost's tracks), cgoa cga, g3a n3a, vip, vg1
-    east edge   cgob cgb, g3b n3b, vin
-    north edge  OUTN (west), VDD (west trunk), OUTP (east)
+    west edge   s0..s7, vbpc vbp vb3 vcf vcf2 (kg_boost's tracks), cgoa cga, g3a n3a, vip, vg1,
+                VDD (kg_degen's bar), OUTP (its lane)
+    east edge   cgob cgb, g3b n3b, vin, OUTN (its lane)
     south edge  VSS (kg_mirror's ring)
 """
 import argparse
@@ -73,11 +78,15 @@ P3F = 0.70         # fan-in met3 track pitch: 0.37 between tracks (m3.2 0.3)
 PS = 0.60          # s-channel met2 pitch (no vias there)
 PV = 2.00          # pitch of the x, xc and g3 verticals beside kg_lshift: at 0.8 the wiring
                    # added 3.6 fF between g3a and xa, at 2.0 it adds 1.0 (extracted)
-P_OUT = 2.40       # OUTN and OUTP met4 tracks in channel A, parallel over 49 um: 0.8 apart they
-                   # coupled 4.9 fF, 2.4 apart 1.9 fF (extracted)
+LANE_OUT = 0.35    # OUT's met4 vertical beside kg_boost: its centre from the side edge
+LANE_VDD = 2.00    # the VDD trunk (met3), between OUT and A: a shield between the two, 1.2 um
+                   # clear of OUT (1.0 um wide and 0.55 clear it coupled 2.6 fF to each OUT)
+LANE_A = 3.80      # the string end's line A (met3) up to the fan-in, 1.35 um clear of VDD
+FAN_CLEAR = 0.45   # a string line's met2 drop to another line's switch riser: 0.15 + 0.14
+                   # half widths and m2.2 0.14 (rounded up)
 GAP = 0.60         # block edge to the centre of the first track of a channel
 W_VSS = 0.50       # met1 VSS straps
-W_VDD = 1.00       # met3 VDD trunks
+W_VDD = 0.50       # met3 VDD trunks (about 30 uA)
 
 
 def R(cell, layer, x0, y0, x1, y1):
@@ -194,31 +203,59 @@ def kg_core(name="kg_core"):
     mi = Placed(top, mi_c, mi_p, -ax_mi, 0.0)
     cB = [M.snap(mi.top + GAP + k * P2) for k in range(4)]       # xc, x, g3, vg1
     ls = Placed(top, ls_c, ls_p, -ax_ls, M.snap(cB[3] + W2 / 2 + 0.6), flip=True)
-    m4A = [M.snap(ls.top + 0.7 + k * P_OUT) for k in range(2)]   # OUTN, OUTP (met4)
-    tA = [M.snap(m4A[1] + P2 + k * P2) for k in range(7)]        # vip d n3 g3 xc x A (met2)
+    m4A = M.snap(ls.top + 0.7)                                   # OUTP west, OUTN east (met4)
+    tA = [M.snap(m4A + P2 + k * P2) for k in range(7)]           # vip d n3 g3 xc x A (met2)
     bo = Placed(top, bo_c, bo_p, -ax_bo, M.snap(tA[6] + W2 / 2 + 0.6))
     tS = [M.snap(bo.top + 0.75 + (7 - k) * PS) for k in range(8)]  # s0 (top) .. s7
     sw = Placed(top, sw_c, sw_p, -ax_sw, M.snap(tS[0] + W2 / 2 + 0.45), flip=True)
-    tF = [M.snap(sw.top + GAP + k * P3F) for k in range(8)]      # fan-in: Aa, ta1 .. ta7
+    tF = [M.snap(sw.top + GAP + k * P3F) for k in range(8)]      # fan-in tracks (fan_tracks)
     dg = Placed(top, dg_c, dg_p, -ax_dg, M.snap(tF[7] + GAP))
-    y_top_wire = M.snap(dg.top + 0.9)                            # OUT met4 along the north edge
 
     x_w = M.snap(dg.x0)                                          # west edge: kg_degen's
     x_e = M.snap(dg.x0 + dg.w)                                   # east edge
     labels = []                                                  # (name, layer, x, y)
 
     SIDES = (("a", -1), ("b", 1))       # side, direction of its side edge (west -1, east +1)
+    # the lanes between kg_boost's sides and the core's side edges (kg_degen's)
+    lane = {s: {k: M.snap((x_w if s == "a" else x_e) - d * v) for k, v in
+                (("out", LANE_OUT), ("vdd", LANE_VDD), ("A", LANE_A))} for s, d in SIDES}
+    for s, d in SIDES:
+        edge_bo = bo.x0 if s == "a" else bo.x0 + bo.w
+        if (edge_bo - lane[s]["A"]) * -d < 1.5:
+            raise SystemExit(f"side {s}: no lane for A beside kg_boost")
 
     # ================================================================ fan-in (string -> switch)
-    # track k carries string line k of each side (Aa, ta1..ta7 | Ab, tb1..tb7): the order that
-    # keeps every line clear of the others (a line's met2 drops never meet another's)
+    # Each string line drops on met2 from kg_degen's south edge to its met3 track, runs along it
+    # to its switch tap and drops on met2 onto the tap. A line whose switch riser would pass
+    # within FAN_CLEAR of another's drop takes a lower track than that one; otherwise the
+    # tracks follow the taps (Aa, ta1, .. ta7 from the switch up). Side b mirrors side a.
+    def fan_tracks(xd, xs):
+        n = len(xd)
+        below = [{j for j in range(n) if j != k and abs(xs[j] - xd[k]) < FAN_CLEAR}
+                 for k in range(n)]
+        order = []
+        while len(order) < n:
+            free = [k for k in range(n) if k not in order and below[k] <= set(order)]
+            if not free:
+                raise SystemExit("fan-in: two string lines each cross the other's switch riser")
+            order.append(free[0])
+        return {k: order.index(k) for k in range(n)}
+
+    track_of = {}
+    for s, d in SIDES:
+        names = taps_a if s == "a" else taps_b
+        xd = [dg.port(n)[1] for n in names]
+        xs = [sw.port(n if k else ("ta0" if s == "a" else "tb0")).cx for k, n in enumerate(names)]
+        track_of[s] = fan_tracks(xd, xs)
+    if [track_of["a"][k] for k in range(8)] != [track_of["b"][k] for k in range(8)]:
+        raise SystemExit("fan-in: side b's tracks are not side a's")
     for s, d in SIDES:
         names = taps_a if s == "a" else taps_b
         for k, n in enumerate(names):
             _, xd, _ = dg.port(n)
             pt = sw.port(n if k else ("ta0" if s == "a" else "tb0"))
             xs = pt.cx
-            yt = tF[k]
+            yt = tF[track_of[s][k]]
             vwire(top, tech.MET2, xd, yt, dg.y0 + 0.3, W2)         # string line down to its track
             M.via_at(top, 2, xd, yt, "v", "h")
             hwire(top, tech.MET3, yt, xd, xs, W3T, ext=0.185)
@@ -293,20 +330,22 @@ def kg_core(name="kg_core"):
             M.via_at(top, 2, q.cx, t, "h", "v")
             hwire(top, tech.MET2, t, xv, q.cx, W2)
             M.via_at(top, 2, xv, t, "h", "v")
-        # A: lshift line up to track 6, out to the string end's line, up it on met3 to track 0
-        # of the fan-in (where kg_degen's A line turns toward the switch)
+        # A: lshift line up to track 6, out to its lane beside kg_boost, up the lane on met3 to
+        # the fan-in track of the string end's line, along it onto that line
         p = ls.port(f"A{s}")
         _, xd, _ = dg.port(f"A{s}")
+        xa = lane[s]["A"]
+        ya = tF[track_of[s][0]]
         vwire(top, tech.MET2, p.cx, p.y1 - 0.3, tA[6] + W2 / 2, p.x1 - p.x0)
-        hwire(top, tech.MET2, tA[6], xd, p.cx, W2, ext=W2 / 2)
-        M.via_at(top, 2, xd, tA[6], "h", "v")
-        vwire(top, tech.MET3, xd, tA[6], tF[0], W3)
-        # OUT: kg_boost's stub down to its met4 track, to the side trunk (the other side's)
+        hwire(top, tech.MET2, tA[6], xa, p.cx, W2, ext=W2 / 2)
+        M.via_at(top, 2, xa, tA[6], "h", "v")
+        vwire(top, tech.MET3, xa, tA[6], ya, W3)
+        hwire(top, tech.MET3, ya, xa, xd, W3T, ext=W3 / 2)
+        # OUT: kg_boost's stub down to the met4 track
         on = "OUTP" if s == "a" else "OUTN"
         q = bo.port(on)
-        t4 = m4A[1] if s == "a" else m4A[0]
-        vwire(top, tech.MET3, q.cx, t4, q.y0 + 0.3, q.x1 - q.x0, ext=0.0)
-        M.via_at(top, 3, q.cx, t4, "v", "h")
+        vwire(top, tech.MET3, q.cx, m4A, q.y0 + 0.3, q.x1 - q.x0, ext=0.0)
+        M.via_at(top, 3, q.cx, m4A, "v", "h")
 
     # ================================================================ channel B
     for s, d in SIDES:
@@ -325,38 +364,38 @@ def kg_core(name="kg_core"):
     hwire(top, tech.MET2, cB[3], x_w, p.x1, W2)
     labels.append(("vg1", tech.MET2, x_w + 0.2, cB[3]))
 
-    # ================================================================ OUTP, OUTN trunks (met4)
-    # over kg_degen's outer dummy columns (no metal of its own above met1 there), up to the
-    # north edge, east/west onto the load risers at kg_degen's top
-    x_trunk_out = {"a": M.snap(x_w + 8.0), "b": M.snap(x_e - 8.0)}
-    x_trunk_vdd = {"a": M.snap(x_w + 4.0), "b": M.snap(x_e - 4.0)}
-    # kg_boost has OUTP on side a (west), kg_degen its OUTP riser on the east: the two cross
-    # once, in channel A (met3 drops under the other's met4 track)
-    for on, s_to, t4 in (("OUTP", "b", m4A[1]), ("OUTN", "a", m4A[0])):
+    # ================================================================ OUTP, OUTN (met4)
+    # kg_boost has OUTP on side a (west) and kg_degen's OUTP load ends in its west column: each
+    # output runs on met4 from kg_boost's stub out along the channel-A track to its side lane,
+    # up the lane beside kg_boost and the switch to the top fan-in track, and in to its load's
+    # riser at kg_degen's south edge (met2, via2 and via3 stacked). Labelled on the side edge.
+    y_out = tF[7]
+    for on, s in (("OUTP", "a"), ("OUTN", "b")):
         q = bo.port(on)
-        xt = x_trunk_out[s_to]
-        hwire(top, tech.MET4, t4, q.cx, xt, W4, ext=W4 / 2)
-        vwire(top, tech.MET4, xt, t4, y_top_wire, W4, ext=W4 / 2)
+        xo = lane[s]["out"]
+        hwire(top, tech.MET4, m4A, q.cx, xo, W4, ext=W4 / 2)
+        vwire(top, tech.MET4, xo, m4A, y_out, W4, ext=W4 / 2)
         _, xr, _ = dg.port(on)
-        hwire(top, tech.MET4, y_top_wire, xt, xr, W4, ext=W4 / 2)
-        # the load riser (0.9 um met2) on up past kg_degen's top; via2 and via3 stacked
-        R(top, tech.MET2, xr - 0.45, dg.top - 0.3, xr + 0.45, y_top_wire + 0.3)
-        M.via_at(top, 2, xr, y_top_wire, "v", "h")
-        R(top, tech.MET3, xr - 0.3, y_top_wire - 0.3, xr + 0.3, y_top_wire + 0.3)
-        M.via_at(top, 3, xr, y_top_wire, "v", "h")
-        labels.append((on, tech.MET4, xt, y_top_wire))
+        hwire(top, tech.MET4, y_out, xo, xr, W4, ext=W4 / 2)
+        # the load's riser (0.9 um met2) on down past kg_degen's south edge
+        R(top, tech.MET2, xr - 0.45, y_out - 0.3, xr + 0.45, dg.y0 + 0.3)
+        M.via_at(top, 2, xr, y_out, "v", "h")
+        R(top, tech.MET3, xr - 0.3, y_out - 0.3, xr + 0.3, y_out + 0.3)
+        M.via_at(top, 3, xr, y_out, "v", "h")
+        labels.append((on, tech.MET4, xo, M.snap((m4A + y_out) / 2)))
 
     # ================================================================ VDD
     rail = ls.port("VDD")                              # kg_lshift's rail (met3)
     bar = placed_shape(dg, dg_c, tech.MET3, dg_p["VDD"][1], dg_p["VDD"][2])   # kg_degen's bar
     for s, d in SIDES:
-        xt = x_trunk_vdd[s]
-        vwire(top, tech.MET3, xt, rail.y0, y_top_wire + W4 / 2, W_VDD)
-        # kg_degen's VDD bar (met3), extended to the trunk
+        xt = lane[s]["vdd"]
+        vwire(top, tech.MET3, xt, rail.y0, bar.y1, W_VDD)
+        # kg_degen's VDD bar (met3, along its south edge), extended over the trunk to the side
+        # edge (the VDD port on the west)
         if s == "a":
-            R(top, tech.MET3, xt, bar.y0, bar.x0 + 0.5, bar.y1)
+            R(top, tech.MET3, x_w, bar.y0, bar.x0 + 0.5, bar.y1)
         else:
-            R(top, tech.MET3, bar.x1 - 0.5, bar.y0, xt, bar.y1)
+            R(top, tech.MET3, bar.x1 - 0.5, bar.y0, x_e, bar.y1)
         # kg_lshift's rail: met4 from the trunk, via3 at both ends
         xr = rail.x0 + 0.4 if s == "a" else rail.x1 - 0.4
         hwire(top, tech.MET4, rail.cy, xt, xr, 0.6, ext=0.3)
@@ -370,7 +409,7 @@ def kg_core(name="kg_core"):
         hwire(top, tech.MET2, ys, xt, strap.cx, W2, ext=0.2)
         M.via_at(top, 2, xt, ys, "h", "v")
         M.via_at(top, 1, strap.cx, ys, "v", "h")
-    labels.append(("VDD", tech.MET3, x_trunk_vdd["a"], y_top_wire))
+    labels.append(("VDD", tech.MET3, x_w + 0.2, bar.cy))
 
     # ================================================================ VSS (met1 on the axis)
     # each block's met1 across the axis: (lowest y, highest y) in core coordinates; a strap

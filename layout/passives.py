@@ -1,6 +1,7 @@
 """Passive primitives of the kedgegain core, drawn with gdstk on the sky130A layers of tech.py.
 
-    res_unit()        one sky130_fd_pr__res_high_po_1p41 unit, W = 1.41 um, l = 6.835 um, straight
+    res_unit()        one sky130_fd_pr__res_high_po_1p41 unit, W = 1.41 um, l = UNIT_L of
+                      circuit/gen_kg_degen.py (2.41 um), straight
     res_dummy()       the same unit with both heads joined on met1 (tied to VSS by the block)
     res_bar(w, l, n)  sky130_fd_pr__res_high_po_0p35 / _0p69 of body length l in n straight bars
                       in series, joined head to head on met1 (a folded, compact resistor)
@@ -24,6 +25,9 @@ Rule names and values are the kit's KLayout decks' (libs.tech/klayout/drc/sky130
 runs sky130A_mr.drc, whose names and values agree for every rule cited here except the capm
 rules, see mim_cap) unless the comment names Magic's sky130A.tech.
 """
+import importlib.util
+from pathlib import Path
+
 import gdstk
 
 try:
@@ -32,6 +36,13 @@ try:
 except ImportError:  # run as a script from layout/
     import mos as M
     import tech
+
+# The string's netlist generator: the unit's length and the tap table are read from it, so that
+# the drawn units are the netlist's (layout/degen.py reads the tap table from GEN too).
+_spec = importlib.util.spec_from_file_location(
+    "gen_kg_degen", Path(__file__).resolve().parents[1] / "circuit" / "gen_kg_degen.py")
+GEN = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(GEN)
 
 # ---------------------------------------------------------------- units and rule values (nm)
 NM = 1e-3  # um per nm
@@ -43,7 +54,10 @@ def nm(um):
 
 
 RES_W = 1410      # sky130_fd_pr__res_high_po_1p41: width fixed by the model (Magic: w>1.40 w<1.42)
-RES_L = 6835      # body length: circuit/gen_kg_degen.py UNIT_L, 1.852 kohm at tt with the heads
+RES_L = round(GEN.UNIT_L * 1000)   # body length: gen_kg_degen.py UNIT_L (2.41 um, 833 ohm at tt
+                                   # with the heads)
+if RES_L % 5:
+    raise SystemExit(f"gen_kg_degen.UNIT_L = {GEN.UNIT_L} um is off the 5 nm grid (x.1b)")
 HEAD = 2080       # poly past the body; Magic "extend xpc/a xhrpoly 2160" = 2.08 drawn + 0.08 grown
 SLOT_L = 2000     # licon.1b/c: licon inside a poly resistor is 0.19 x 2.0 um
 SLOT_W = 190      # licon.1b/c
@@ -150,7 +164,7 @@ TRACK_I = (1190, 2090)           # met2 track I: 0.9 um wide, 0.24 from O (m2.2 
 PAD_Y = 655                      # met1 pad half-height (li1 705 - m1 0.05)
 POLY_X0 = -HEAD                  # poly's left end in unit coordinates
 POLY_X1 = RES_L + HEAD           # poly's right end
-UNIT_LEN = POLY_X1 - POLY_X0     # 10.995 um of poly a unit
+UNIT_LEN = POLY_X1 - POLY_X0     # 6.57 um of poly a unit (2.41 body, 2 x 2.08 head)
 
 
 def head_x(side, u):
@@ -199,7 +213,7 @@ def draw_res_implants(cell, x0, y0, x1, y1):
 
 
 def res_unit(implants=False):
-    """One sky130_fd_pr__res_high_po_1p41 unit (W 1.41, l 6.835 um), body along x.
+    """One sky130_fd_pr__res_high_po_1p41 unit (W 1.41, l = RES_L), body along x.
 
     implants=False leaves rpm/psdm/npc to the array, which draws them merged over all units
     (units 1.89 um apart would otherwise leave rpm 0.08 um gaps, rpm.2 0.84). Pins r0 (left
