@@ -548,3 +548,24 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     devices are near cut-off there with the body effect, so the switch's resistance would be a
     third of R_L and read as the IP's drive. Fix: nfet_01v8_lvt 4/0.42 with pfet_01v8_lvt
     8/0.35, at most 2.1 kΩ over 0 to 1.4 V at that corner (benches/track.sp).
+49. **The outputs ran 240 µm of met4 through the drawn core** (extracted kg_core, `signoff
+    extract signoff/kg_core.toml kg_core`, the core with the string of 136 units): OUTP 27.7 fF
+    and OUTN 29.2 fF of wiring capacitance, g3a/g3b 28.4/28.7 fF and n3a/n3b 16.9 fF (the drawn
+    core cost about 10 % of the bandwidth, § 3). Cause: both loads ended at kg_degen's north
+    edge, so each output climbed from channel A over kg_degen's dummy column to the top and
+    crossed the other in channel A; kg_degen (139.5 µm) set the core's width, so n3 and g3 ran
+    32 µm to the side edges. Fix, with the string of 272 half-length units (layout/degen.py):
+    one unit a slot, 72 slots a column, so kg_degen is 86.4 × 149.2 µm and the core 86.4 ×
+    278.3 µm (24 050 µm², was 29 919); both loads start (VDD) and end (OUT) at kg_degen's south
+    edge, OUTP's in the west column and OUTN's in the east one, and each output runs on met4 in
+    a lane beside kg_boost, with the VDD trunk between it and the string end's line A. Extracted
+    now: OUTP 13.8 fF, OUTN 13.7 fF, g3a 25.2 fF, g3b 25.5 fF, n3a and n3b 13.8 fF.
+50. **OUTN carried 1.2 fF more than OUTP** (the same extraction, first cut of the new array:
+    15.0 against 16.3 fF). Cause: the two loads were not mirror images. OUTP's load (track O,
+    ends on the left head) left column 0 from slot 0; OUTN's (track I, ends on the right head)
+    left column 9 from slot 1, and its riser ran one slot beside the other load's strap. Fix:
+    the load columns right of the centre line are the mirror images of those left of it (OUTN's
+    load at slots 0, 3, 4, 7, … on track O with its ends on the right head), so both outputs
+    leave from slot 0 on track O and every strap, link and riser of one load is the mirror of
+    the other's. Moving the VDD trunks from 0.55 to 1.2 µm beside the output lanes (and from 1.0
+    to 0.5 µm wide) took each output's coupling to VDD from 2.6 to 1.3 fF: 15.0/14.9 → 13.8/13.7 fF.
