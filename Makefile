@@ -11,6 +11,9 @@
 #                 not in CI) into build/crossings/, and doc/crossings.md
 #   make offset-shares  the offset bench at tt (30 samples), then the offset's shares per device
 #                 group (kedgegain/offset_shares.py, not in CI) into build/offset_shares.md
+#   make psrr-samples  the psrr bench on 30 fixed-seed mismatch samples at tt (signoff sim, not in
+#                 CI) into build/psrr_samples/, for the datasheet's supply-rejection spread
+#                 (SIM_FLAGS=--schematic simulates the schematic of the core in place of its layout)
 #   make mc       the model's long Monte Carlo at each corner (kedgegain/montecarlo.py, not in CI)
 #                 into doc/montecarlo.md
 #   make datasheet  doc/datasheet.md and its plots from the last runs (kedgegain/datasheet.py)
@@ -19,7 +22,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff check test gmid degen generated layout layout-png readme datasheet mc crossings offset-shares clean
+.PHONY: all signoff check test gmid degen generated layout layout-png readme datasheet mc crossings offset-shares psrr-samples clean
 
 all: signoff
 
@@ -90,6 +93,13 @@ mc:
 offset-shares:
 	signoff sim signoff/kedgegain.toml offset --corner tt --samples 30 -j 2 --out build/offset_shares/bench
 	$(PYTHON) -m kedgegain.offset_shares --bench build/offset_shares/bench/spec/values.csv
+
+# The supply rejection's spread: signoff sim runs a bench with --samples N at seeds 1..N with the
+# kit's mismatch switched on (.param MC_MM_SWITCH=1), the seeds of the offset row's samples, and
+# leaves each sample's log in build/psrr_samples/spec/psrr/tt_sample_N/ (the datasheet reads them).
+SIM_FLAGS ?=
+psrr-samples:
+	signoff sim signoff/kedgegain.toml psrr --corner tt --samples 30 -j 2 $(SIM_FLAGS) --out build/psrr_samples
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """Write doc/datasheet.md and its plots from the runs that made the figures.
 
     python3 -m kedgegain.datasheet [--run build/signoff/kedgegain] [--core build/signoff/kg_core]
+                                   [--psrr-samples build/psrr_samples]
                                    [--montecarlo doc/montecarlo.md] [--crossings doc/crossings.md]
                                    [--out doc/datasheet.md] [--date D]
 
@@ -9,15 +10,21 @@ Reads, and nothing else:
   own run folder RUN/spec/BENCH/CORNER/ (post.log for the per-code figures; bw_<c>.raw and
   bw.raw for the AC responses; noise_density.raw for the noise density; the test-pass raw file
   for the timing diagram), and RUN/netlists/ for which blocks were extracted;
-  run.log for the figures a deck echoes that no row judges (the bias bench's supply current);
-- CORE/spec/values.csv, the drawn core's area (`signoff run signoff/kg_core.toml`);
+  run.log for the figures a deck echoes that no row judges (the bias bench's supply current,
+  the psrr bench's per-code figures);
+- CORE/spec/values.csv, the drawn core's area and core_symmetry row (`signoff run
+  signoff/kg_core.toml`), and CORE/spec/core_cmdm/CORNER/run.log for its per-code figures;
+- build/psrr_samples (`make psrr-samples`: the psrr bench on mismatch samples at tt), each
+  sample's run.sp (mismatch on, its seed) and run.log; if that folder is missing the datasheet
+  says so, with no figure;
 - doc/montecarlo.md (written by `make mc`) for the model's Monte Carlo spread, and
   doc/crossings.md (written by `make crossings`) for the supply current at the crossings;
 - the circuit netlists (circuit/*.spice), for the area estimate of the blocks not drawn.
 
 Every figure names its run and says whether it comes from the extracted core, the schematic or
 the model. A missing run folder, table, figure or raw file stops the script with an error: the
-datasheet is then left as it was. The plots are written beside the datasheet (doc/ds_*.png).
+datasheet is then left as it was (the sample run alone is optional, and said to be missing).
+The plots are written beside the datasheet (doc/ds_*.png).
 """
 
 from __future__ import annotations
@@ -85,7 +92,10 @@ def logged_figures(path: Path, name: str) -> list[float]:
         text = path.read_text()
     except OSError as exc:
         raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
-    vals = [float(m.group(1)) for m in re.finditer(rf"^{name} = (\S+)$", text, re.M)]
+    try:
+        vals = [float(m.group(1)) for m in re.finditer(rf"^{name} = (\S+)$", text, re.M)]
+    except ValueError:
+        raise DatasheetError(f"{path}: a '{name} =' line holds no number") from None
     if not vals:
         raise DatasheetError(f"{path}: no '{name} =' line")
     return vals
@@ -134,6 +144,64 @@ def netlist_kinds(run: Path) -> tuple[list[str], list[str]]:
     if not files:
         raise DatasheetError(f"{run}/netlists: no netlist recorded")
     return extr, schem
+
+
+def netlist_word(run: Path) -> str:
+    """'extracted core' if the run simulated kg_core's extracted netlist, else 'schematic'."""
+    extr, _ = netlist_kinds(run)
+    return "extracted core" if "kg_core" in extr else "schematic"
+
+
+def code_figures(log: Path, stem: str, freqs) -> dict[int, dict[str, float]]:
+    """Per-code figures that a deck echoed as 'STEM_c<code>_<f>_db = x' into its log (the psrr
+    and core_cmdm benches): {code: {f: x}} for codes 0..7 and each f in freqs; each name must be
+    printed exactly once."""
+    out: dict[int, dict[str, float]] = {}
+    for c in range(8):
+        for f in freqs:
+            name = f"{stem}_c{c}_{f}_db"
+            vals = logged_figures(log, name)
+            if len(vals) != 1:
+                raise DatasheetError(f"{log}: {len(vals)} '{name} =' lines, not one")
+            out.setdefault(c, {})[f] = vals[0]
+    return out
+
+
+def sample_runs(run: Path, bench: str, corner: str) -> list[tuple[int, Path]]:
+    """The mismatch samples of a `signoff sim --samples N` run: [(seed, folder)] for each
+    RUN/spec/BENCH/CORNER_sample_K/, in seed order. Each deck must have the kit's mismatch on
+    (.param MC_MM_SWITCH=1) and a seed of its own (.option seed=K)."""
+    base = run / "spec" / bench
+    if not base.is_dir():
+        raise DatasheetError(f"{base}: no such run folder")
+    out = []
+    for d in base.iterdir():
+        if not re.fullmatch(rf"{re.escape(corner)}_sample_\d+", d.name):
+            continue
+        try:
+            deck = (d / "run.sp").read_text()
+        except OSError as exc:
+            raise DatasheetError(f"{d}/run.sp: cannot read ({exc.strerror})") from None
+        if not re.search(r"^\.param MC_MM_SWITCH=1\s*$", deck, re.M):
+            raise DatasheetError(f"{d}/run.sp: mismatch is not on (no '.param MC_MM_SWITCH=1')")
+        m = re.search(r"^\.option seed=(\d+)\s*$", deck, re.M)
+        if not m:
+            raise DatasheetError(f"{d}/run.sp: no '.option seed='")
+        out.append((int(m.group(1)), d))
+    if not out:
+        raise DatasheetError(f"{base}: no {corner}_sample_N folder")
+    seeds = [k for k, _ in out]
+    if len(set(seeds)) != len(seeds):
+        raise DatasheetError(f"{base}: two samples share a seed")
+    return sorted(out)
+
+
+def spread(xs) -> tuple[float, float, float]:
+    """Mean, sigma (n - 1) and worst (the greatest, the least rejection) of dB figures."""
+    if len(xs) < 2:
+        raise DatasheetError(f"{len(xs)} samples: too few for a sigma")
+    a = np.asarray(xs, dtype=float)
+    return float(a.mean()), float(a.std(ddof=1)), float(a.max())
 
 
 def raw_plot(path: Path):
@@ -365,7 +433,8 @@ def command_notes(run: Path, bench: str, corner: str = "tt") -> list[str]:
         raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
 
 
-def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str) -> str:
+def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str,
+          samples: Path = Path("build/psrr_samples")) -> str:
     vals = values(run)
     cvals = values(core)
     extr, schem = netlist_kinds(run)
@@ -380,7 +449,8 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     add("")
     add(f"Generated by `python3 -m kedgegain.datasheet` (kedgegain/datasheet.py, `make datasheet`) "
         f"from {runname} (folder {run}), `signoff run signoff/kg_core.toml` (folder {core}), "
-        f"{mc} and {crossings}; do not edit. Figures marked *extracted core* are from transistor "
+        f"`make psrr-samples` (folder {samples}), {mc} and {crossings}; do not edit. Figures "
+        f"marked *extracted core* are from transistor "
         f"netlists with the drawn core extracted (netlists: {where_x}); *schematic* marks a figure from "
         f"netlists with no drawn block in it; *model* marks kedgegain/model.py. Corners: "
         + "; ".join(f"{c} = {t}" for c, t in CORNER_TEXT.items()) + ".")
@@ -472,6 +542,7 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     add(f"Held at VDD/2 by a replica (kg_cmrep): mean of (OUTP + OUTN)/2 over the func run {X}: "
         + ", ".join(f"{c} {ocm[c][0]:.3f} V" for c in CORNERS) + ".")
     add("")
+    add_rejection(add, vals, run, cvals, core, samples)
     noise = per_corner(vals, "noise")
     curves = {c: noise_density(run, c) for c in ("tt", "fs_hot")}
     plot_noise(doc / "ds_noise.png", curves)
@@ -674,6 +745,110 @@ def temp_table(add, table: dict[tuple[str, float], float], temps, unit: str) -> 
     add("")
 
 
+PSRR_FREQS = {"1k": "1 kHz", "100k": "100 kHz"}     # benches/psrr.sp: psrr_c<code>_<f>_db
+SUPPLY_REJECTION_MAX_DB = -60.0                      # the supply_rejection row's max
+CMDM_FREQS = {"2k": "2 kHz", "100k": "100 kHz"}     # benches/core_cmdm.sp: cmdm_c<code>_<f>_db
+
+
+def run_date(folder: Path) -> str:
+    """The date of a signoff sim run: its results table's time."""
+    path = folder / "spec" / "values.csv"
+    try:
+        return datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
+    except OSError as exc:
+        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
+
+
+def add_rejection(add, vals, run: Path, cvals, core: Path, samples: Path) -> None:
+    """The supply and common-mode rejection section: the supply_rejection row's run per code and
+    corner (psrr bench), the same bench on the mismatch samples of `make psrr-samples` at tt
+    (mean, sigma, worst per code and frequency), and the core_symmetry row's run per code and
+    corner (core_cmdm bench, signoff/kg_core.toml). Each figure names its run and netlist; a
+    missing sample run is said so in the datasheet, with no figure."""
+    label = f"[{netlist_word(run)}; {run.name} run]"
+    row = per_corner(vals, "supply_rejection")
+    psrr = {}
+    for c in CORNERS:
+        if len(row[c]) != 2 * 8:
+            raise DatasheetError(f"supply_rejection at {c}: {len(row[c])} values, not 16")
+        psrr[c] = code_figures(run / "spec" / "psrr" / c / "run.log", "psrr", PSRR_FREQS)
+        if abs(max(row[c]) - max(v for fv in psrr[c].values() for v in fv.values())) > 1e-3:
+            raise DatasheetError(f"psrr run at {c}: the per-code figures do not hold the row's worst")
+    worst_c = max(CORNERS, key=lambda c: max(row[c]))
+    add("## Supply and common-mode rejection")
+    add("")
+    add(f"Supply rejection (psrr bench): an AC source on VDD, the 1.0 µA reference ideal, both "
+        f"inputs at 0.32 V with no AC; 20 log10 |OUTP − OUTN| per volt on VDD, every code, "
+        f"nominal (no mismatch) {label}. Row supply_rejection: at most "
+        f"{SUPPLY_REJECTION_MAX_DB:g} dB at every code, both frequencies and every corner; worst "
+        f"{max(row[worst_c]):.1f} dB at {worst_c}.")
+    add("")
+    for f, ftext in PSRR_FREQS.items():
+        add(f"| code | " + " | ".join(f"{c}, {ftext}" for c in CORNERS) + " |")
+        add("|---|" + "---|" * len(CORNERS))
+        for code in range(8):
+            add(f"| {code} | " + " | ".join(f"{psrr[c][code][f]:.1f} dB" for c in CORNERS) + " |")
+        add("")
+    if not samples.exists():
+        add(f"On mismatch: no sample run, {samples} is missing (`make psrr-samples` writes it); "
+            "no figure.")
+        add("")
+    else:
+        runs = sample_runs(samples, "psrr", "tt")
+        figs = [code_figures(d / "run.log", "psrr", PSRR_FREQS) for _, d in runs]
+        seeds = [k for k, _ in runs]
+        seed_text = (f"seeds {seeds[0]}–{seeds[-1]}" if seeds == list(range(seeds[0], seeds[-1] + 1))
+                     else "seeds " + ", ".join(map(str, seeds)))
+        slabel = f"[{netlist_word(samples)}; {samples.name} run]"
+        add(f"On mismatch: the psrr bench on {len(runs)} fixed-seed mismatch samples at tt "
+            f"({seed_text}, the kit's mismatch on; `signoff sim signoff/kedgegain.toml psrr "
+            f"--corner tt --samples {len(runs)}`, `make psrr-samples`, folder {samples}, "
+            f"{run_date(samples)}) {slabel}. Mean, σ (n − 1) and worst (the greatest) of the dB "
+            f"figures over the {len(runs)} samples:")
+        add("")
+        add("| code | " + " | ".join(f"{t} mean | {t} σ | {t} worst" for t in PSRR_FREQS.values())
+            + " |")
+        add("|---|" + "---|" * (3 * len(PSRR_FREQS)))
+        worst = None
+        for code in range(8):
+            cells = []
+            for f in PSRR_FREQS:
+                mean, sig, w = spread([g[code][f] for g in figs])
+                cells += [f"{mean:.1f} dB", f"{sig:.1f} dB", f"{w:.1f} dB"]
+                if worst is None or w > worst[0]:
+                    worst = (w, code, f)
+            add(f"| {code} | " + " | ".join(cells) + " |")
+        add("")
+        than = ("above (worse than)" if worst[0] > SUPPLY_REJECTION_MAX_DB else "within")
+        add(f"Worst sample over the codes and both frequencies: {worst[0]:.1f} dB (code "
+            f"{worst[1]}, {PSRR_FREQS[worst[2]]}) {slabel}, {than} the "
+            f"{SUPPLY_REJECTION_MAX_DB:g} dB that the supply_rejection row holds for the nominal "
+            "circuit. The nominal figures give the balance of the two sides as designed; the "
+            "samples give what mismatch between the sides leaves.")
+        add("")
+    crow = per_corner(cvals, "core_symmetry")
+    ccorners = list(crow)
+    cmdm = {}
+    for c in ccorners:
+        if len(crow[c]) != 2 * 8:
+            raise DatasheetError(f"core_symmetry at {c}: {len(crow[c])} values, not 16")
+        cmdm[c] = code_figures(core / "spec" / "core_cmdm" / c / "run.log", "cmdm", CMDM_FREQS)
+    clabel = f"[{netlist_word(core)}; {core.name} run]"
+    add(f"Common-mode rejection of the core (core_cmdm bench, `signoff run signoff/kg_core.toml`): "
+        f"both inputs driven together through the TIA's 1 kΩ, 20 log10 |(OUTP − OUTN) / v_in|, "
+        f"every code, nominal {clabel}. Row core_symmetry: at most −40 dB; worst "
+        f"{max(max(v) for v in crow.values()):.1f} dB. Each cell is "
+        + " / ".join(CMDM_FREQS.values()) + ":")
+    add("")
+    add("| code | " + " | ".join(ccorners) + " |")
+    add("|---|" + "---|" * len(ccorners))
+    for code in range(8):
+        add(f"| {code} | " + " | ".join(
+            " / ".join(f"{cmdm[c][code][f]:.1f}" for f in CMDM_FREQS) + " dB" for c in ccorners)
+            + " |")
+    add("")
+
+
 FRAME_HZ = 100.0          # the example duty-cycled frame: 100 frames a second,
 WINDOWS = 4               # four receive windows a frame,
 WINDOW_S = 50e-6          # each 50 us long and preceded by its wake-up
@@ -769,6 +944,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default="build/signoff/kedgegain")
     ap.add_argument("--core", default="build/signoff/kg_core")
+    ap.add_argument("--psrr-samples", default="build/psrr_samples",
+                    help="the psrr bench's mismatch samples (make psrr-samples)")
     ap.add_argument("--montecarlo", default="doc/montecarlo.md")
     ap.add_argument("--crossings", default="doc/crossings.md")
     ap.add_argument("--out", default="doc/datasheet.md")
@@ -784,7 +961,8 @@ def main(argv=None) -> int:
         date = datetime.date.fromtimestamp(rep.stat().st_mtime).isoformat()
     out = Path(a.out)
     try:
-        text = build(run, core, Path(a.montecarlo), Path(a.crossings), out, date)
+        text = build(run, core, Path(a.montecarlo), Path(a.crossings), out, date,
+                     Path(a.psrr_samples))
     except (DatasheetError, OSError, KeyError) as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 1

@@ -548,3 +548,27 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     devices are near cut-off there with the body effect, so the switch's resistance would be a
     third of R_L and read as the IP's drive. Fix: nfet_01v8_lvt 4/0.42 with pfet_01v8_lvt
     8/0.35, at most 2.1 kΩ over 0 to 1.4 V at that corner (benches/track.sp).
+49. **Odd outer sections turned the supply into differential output** (review X2). The psrr
+    bench (an AC volt on VDD, the reference current ideal, OUTP − OUTN at 1 kHz and 100 kHz,
+    every code, nominal; `signoff sim signoff/kedgegain.toml psrr --corner sf_cold --schematic`
+    of 2026-12-23) on the circuit of the old string (136 units, taps of codes 5 and 7 at 46/47
+    and 54/55 units from the two ends) read code 7 −40.8 dB and code 5 −44.9 dB at 1 kHz (−43.3
+    and −47.0 dB at 100 kHz), every other code under −156 dB at 1 kHz; the old kg_degen alone in the
+    present circuit read −42.8 dB at code 7. Cause: I1 and I3 follow VDD and enter the string
+    at its two ends; with outer sections one unit apart, their common-mode current sees two
+    different resistances to the selected section and lands differentially. Fix
+    (circuit/gen_kg_degen.py): 272 units of half the length, equal outer sections at every code.
+    The same bench on the present schematic: at most −146.8 dB at 1 kHz and −111.3 dB at
+    100 kHz at every code and corner (row supply_rejection, ≤ −60 dB; the rest scales 2 dB a
+    code, an input-side term); core_cmdm at every code at most −102.2 dB (ss_cold, code 7,
+    100 kHz). The old drawn core, extracted, under the present kg_bias and kg_cmrep at tt read
+    code 7 −67.2 dB at 1 kHz (the review's −67) and −64 to −70 dB at 100 kHz even at the codes
+    with equal sections: the layout's own imbalance of capacitance, which the redrawn core's
+    extracted run will show as its own. On mismatch (30 fixed-seed samples at tt, schematic,
+    `make psrr-samples SIM_FLAGS=--schematic`): mean −65 dB at 1 kHz at every code, worst
+    −52.5 dB; at 100 kHz worst −47.3 dB (code 7 at both). The row judges the nominal balance; the
+    datasheet gives the spread.
+50. **Two control-language traps in the psrr bench** (first runs). `>` in a `let` expression is
+    an output redirect in ngspice's control language ("ambiguous output redirect", the run
+    void): compare with `gt`. `ac lin 2 1000 100000` gave one point, as in item 36: one AC run
+    per frequency.
