@@ -23,8 +23,8 @@ from pathlib import Path
 # below sits on a unit boundary with equal outer sections (design review X2).
 UNIT_L = 2.41
 # Unit width (um): fixed by the kit subcircuit _1p41. W*L = 3.40 um^2 gives 1.12 % body
-# mismatch (2.06 %/sqrt(W*L)) and the head 6.3 %/sqrt(W) of its ~278 ohm: ~2.3 % a unit,
-# ~0.28 % on the worst ratio (216 load units against 54 string units), 0.024 dB.
+# mismatch (2.06 %/sqrt(W*L)) on its ~555 ohm and the head 5.3 % (6.3 %/sqrt(W)) on its ~278 ohm:
+# ~1.9 % a unit, ~0.29 % on the worst ratio (216 load units against 54 string units), 0.025 dB.
 UNIT_W = 1.41
 MODEL = "sky130_fd_pr__res_high_po_1p41"
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 N_STRING, N_LOAD, P_A, P_B, K_UNITS = M.taps_from_generator()
 N_CONV = M.conv_units(N_STRING, P_A, P_B)
 INF = math.inf
+RU = 833.0                      # ohm: the string's unit at tt (circuit/gen_kg_degen.py)
 KT300 = M.K_BOLTZ * 300.0
 
 
@@ -21,7 +22,7 @@ def ideal(**changes) -> M.CornerParams:
     """Ideal blocks: k = 1/2, T infinite, M1 without output conductance, no other load on the
     outputs, and an output pole far away (1 aF)."""
     values = dict(corner="test", temp_c=27.0, n_string=N_STRING, n_load=N_LOAD, p_a=P_A, p_b=P_B,
-                  r_unit=1852.0, k=0.5, gm1=10e-6, gm1_over_go1=INF, t2k=(INF,) * 8,
+                  r_unit=RU, k=0.5, gm1=10e-6, gm1_over_go1=INF, t2k=(INF,) * 8,
                   loop7=None, g_out=0.0, c_out=1e-18, r_d=200e3, gmf=7e-6)
     values.update(changes)
     return M.CornerParams(**values)
@@ -30,9 +31,11 @@ def ideal(**changes) -> M.CornerParams:
 # --------------------------------------------------------------------------- gain
 
 def test_generator_tap_table():
-    """The string's generator: 136 string units, 108 a load, k = 1/2, n_c = 136 .. 27."""
-    assert (N_STRING, N_LOAD, K_UNITS) == (136, 108, 0.5)
-    assert N_CONV == [136, 108, 86, 68, 54, 43, 34, 27]
+    """The string's generator: 272 string units, 216 a load, k = 1/2, n_c = 272 .. 54, and equal
+    outer sections at every code (P_A = P_B)."""
+    assert (N_STRING, N_LOAD, K_UNITS) == (272, 216, 0.5)
+    assert N_CONV == [272, 216, 172, 136, 108, 86, 68, 54]
+    assert tuple(P_A) == tuple(P_B)
 
 
 @pytest.mark.parametrize("code", range(8))
@@ -62,7 +65,7 @@ def test_m1_and_output_load_factors():
     """g_m1/g_o1 = 400: -20 log10(1 + 1/400); g_out R_L = 0.005: -20 log10(1.005)."""
     p = ideal(gm1_over_go1=400.0)
     assert M.gain_db(p, 3) - M.gain_db(ideal(), 3) == pytest.approx(-20 * math.log10(1.0025), abs=1e-9)
-    p = ideal(g_out=0.005 / (N_LOAD * 1852.0))
+    p = ideal(g_out=0.005 / (N_LOAD * RU))
     assert M.gain_db(p, 3) - M.gain_db(ideal(), 3) == pytest.approx(-20 * math.log10(1.005), abs=1e-9)
 
 
@@ -87,15 +90,17 @@ def test_swapped_code_is_caught():
 
 
 def test_one_unit_tap_slip_moves_the_gain():
-    """Side b's taps from side a's table (codes 5 and 7 one unit off): -0.198 and -0.316 dB."""
-    p = ideal(p_b=P_A)
-    assert M.gain_db(p, 7) - M.gain_db(ideal(), 7) == pytest.approx(20 * math.log10(27 / 28), abs=1e-9)
-    assert M.gain_db(p, 5) - M.gain_db(ideal(), 5) == pytest.approx(20 * math.log10(43 / 44), abs=1e-9)
+    """Every tap rounded to an even count from its end (the planted layout fault
+    taps_on_pair_bounds): codes 5 and 7 select 88 and 56 units, -0.198 and -0.316 dB."""
+    even = tuple(2 * (a // 2) for a in P_A)
+    p = ideal(p_a=even, p_b=even)
+    assert M.gain_db(p, 7) - M.gain_db(ideal(), 7) == pytest.approx(20 * math.log10(54 / 56), abs=1e-9)
+    assert M.gain_db(p, 5) - M.gain_db(ideal(), 5) == pytest.approx(20 * math.log10(86 / 88), abs=1e-9)
     assert M.gain_db(p, 4) == pytest.approx(M.gain_db(ideal(), 4), abs=1e-12)
 
 
 @pytest.mark.parametrize("field, value", [
-    ("r_unit", float("nan")), ("r_unit", 0.0), ("r_unit", -1852.0), ("r_unit", float("inf")),
+    ("r_unit", float("nan")), ("r_unit", 0.0), ("r_unit", -RU), ("r_unit", float("inf")),
     ("r_d", 0.0), ("r_d", -1.0), ("c_out", 0.0), ("gm1", float("nan")), ("gmf", -1e-6),
     ("g_out", -1e-9), ("gm1_over_go1", 0.0), ("n_string", 0), ("n_load", -108),
     ("n_load", 108.0), ("k", float("nan")), ("k", 0.0), ("temp_c", float("nan")),
@@ -118,7 +123,7 @@ def test_bad_loop_gain_fails():
 
 def test_taps_that_cross_fail():
     with pytest.raises(M.ModelError, match="crossed"):
-        ideal(p_a=(0, 14, 25, 34, 41, 46, 51, 70), p_b=(0, 14, 25, 34, 41, 47, 51, 70))
+        ideal(p_a=(0, 28, 50, 68, 82, 93, 102, 140), p_b=(0, 28, 50, 68, 82, 93, 102, 140))
 
 
 # --------------------------------------------------------------------------- bandwidth and noise
@@ -134,7 +139,7 @@ def test_bandwidth_of_two_equal_poles():
     """Closed-loop pole and output pole both at F: -3 dB at F sqrt(sqrt(2) - 1)."""
     f = 300e3
     loop = M.two_pole_loop(1e6, f / 1e6, 1e12, f_min=1.0, f_max=1e9, points=3000)
-    c_out = (1 / (N_LOAD * 1852.0)) / (2 * math.pi * f)
+    c_out = (1 / (N_LOAD * RU)) / (2 * math.pi * f)
     p = ideal(loop7=loop, c_out=c_out)
     assert p.f_out == pytest.approx(f)
     assert M.bandwidth_hz(p) == pytest.approx(f * math.sqrt(math.sqrt(2) - 1), rel=3e-3)
@@ -142,7 +147,7 @@ def test_bandwidth_of_two_equal_poles():
 
 def test_noise_of_the_loads_alone():
     """R_L's noise current 4kT/R_L on each output, transfer R_L: 2 * 4kT R_L * (100 kHz - 10 Hz)."""
-    rl = N_LOAD * 1852.0
+    rl = N_LOAD * RU
     src = tuple(M.NoiseSource(name=f"R_L {s}", kind="out", side=s, white=4 * KT300 / rl,
                               flicker=0.0) for s in "ab")
     p = ideal(noise=src)
@@ -152,7 +157,7 @@ def test_noise_of_the_loads_alone():
 
 def test_noise_of_the_string_goes_through_the_gain():
     """The string: 4kT R_tot in series with the input, G^2 at +12 dB (G = 4)."""
-    rtot = N_STRING * 1852.0
+    rtot = N_STRING * RU
     src = (M.NoiseSource(name="string", kind="string", side="a", white=4 * KT300 / rtot,
                          flicker=0.0),)
     p = ideal(noise=src)
@@ -162,7 +167,7 @@ def test_noise_of_the_string_goes_through_the_gain():
 
 def test_flicker_integral():
     """S = K/f on the output: K R_L^2 ln(100 kHz / 10 Hz)."""
-    rl = N_LOAD * 1852.0
+    rl = N_LOAD * RU
     k = 1e-22
     p = ideal(noise=(M.NoiseSource(name="x", kind="out", side="a", white=0.0, flicker=k),))
     expect = math.sqrt(k * rl * rl * math.log(M.F_HI / M.F_LO)) * 1e6
@@ -172,10 +177,10 @@ def test_flicker_integral():
 def test_transfers_at_plus_12_db():
     """Z_d = k R_L (1 + 2 (R_out + 1/g_m1)/R_conv); Z_A without 1/g_m1; Mf and I3 scaled."""
     p = ideal()
-    ru = 1852.0
-    z_d = 0.5 * N_LOAD * ru * (1 + 2 * (54 * ru + 1 / 10e-6) / (27 * ru))
+    ru = RU
+    z_d = 0.5 * N_LOAD * ru * (1 + 2 * (109 * ru + 1 / 10e-6) / (54 * ru))
     assert M.transfer(p, "d", "a", 7) == pytest.approx(z_d)
-    assert M.transfer(p, "a", "b", 7) == pytest.approx(0.5 * N_LOAD * ru * (1 + 2 * 55 / 27))
+    assert M.transfer(p, "a", "b", 7) == pytest.approx(0.5 * N_LOAD * ru * (1 + 2 * 109 / 54))
     assert M.transfer(p, "mf", "a", 7) == pytest.approx(z_d / (7e-6 * 200e3))
     assert M.transfer(p, "i3", "a", 7) == pytest.approx(z_d * (1 + 1 / (7e-6 * 200e3)))
     assert M.transfer(p, "m1", "a", 7) == pytest.approx(4.0 / 10e-6)
@@ -272,7 +277,7 @@ def test_mirror_geometry_of_the_schematic():
 
 def test_degen_geometry_of_the_schematic():
     g = B.degen_geometry(ROOT / "circuit" / "kg_degen.spice")
-    assert (g["w"], g["l"]) == (1.41, 6.835)
+    assert (g["w"], g["l"]) == (1.41, 2.41)
 
 
 def test_fit_recovers_white_and_flicker():
