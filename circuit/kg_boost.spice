@@ -43,12 +43,16 @@ XCxda da vcf sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 *   ss -10 C in its replica diode, which left kg_bias's 0.5 uA sink in triode and I3 at 0.12 uA.
 XP3a1 n3a vb3 p3a1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3a2 p3a1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cc + Rz: MIM 14 x 14 um (~0.4 pF) under Rz = 150 kOhm (res_high_po_0p35) at n3, beside the
-*   Mg/Mc gates: the boost loops' dominant pole. The differential loop at +12 dB crosses at
-*   ~0.27 MHz (bandwidth 157.5 kHz at fs_hot on the extracted core, bw bench), the one at -2 dB at ~1.4 MHz; the zero
-*   (~2.7 MHz) gives the common-mode loop its margin; 15 x 15 left 154 kHz, 13 x 13 56 deg.
-XRza n3a nza VSS sky130_fd_pr__res_high_po_0p35 l=150
-XCca nza VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* Cc + Rz: MIM 13 x 13 um (~0.35 pF) under Rz = 200 kOhm (res_high_po_0p35) at n3, beside the
+*   Mg/Mc gates: the boost loops' dominant pole. The differential loop at +12 dB crosses near
+*   0.3 MHz, the one at -2 dB near 1.3 MHz; the zero (~2.3 MHz) gives the common-mode loop its
+*   margin. The extracted core sets the size: the string's joints (0.9 fF to VSS each, 687 of
+*   them with the half-length units) and the n3/g3 wiring cost the common-mode loop ~10 deg
+*   and the bandwidth ~10 % against the schematic; 14 x 14 with 150 kOhm left 151.8 kHz at
+*   fs_hot and 59.9 deg at ff_hot, 12 x 12 172 kHz and 52.5 deg, 13 x 13 with 200 kOhm
+*   159.7 kHz and 58.4 deg (decks on the extracted core, design notes section 6).
+XRza n3a nza VSS sky130_fd_pr__res_high_po_0p35 l=200
+XCca nza VSS sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 * I_f: eight PMOS reference units 8/4 on vbp (0.5 uA each; 8/4 has half the flicker of 4/2),
 *   drawn as four 16/4 fingers, under eight 4/2 cascodes on vbpc, drawn as two 16/2 fingers:
 *   4 uA into fb with ~0.25 V of VDD - fb.
@@ -93,8 +97,8 @@ XCxnb n3b vcf sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCxdb db vcf sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XP3b1 n3b vb3 p3b1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3b2 p3b1 vb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRzb n3b nzb VSS sky130_fd_pr__res_high_po_0p35 l=150
-XCcb nzb VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XRzb n3b nzb VSS sky130_fd_pr__res_high_po_0p35 l=200
+XCcb nzb VSS sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 XPfb1 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPfb2 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPfb3 pfb vbp VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -16,7 +16,7 @@ west edge to the centre line:
                      fingers (16/4 on vbp, = 8 x 8/4) between; gate bars south; fb bus (north)
                      and pf bus (middle) on met2
                    PMOS tracks vbp, vbpc (met2)
-                   MAL: 4 fingers 0.8/4 on vbp, stripes VDD cgo VDD cgo VDD; bar north
+                   MAL: 4 fingers 0.42/4 on vbp, stripes VDD cgo VDD cgo VDD; bar north
                    n-tap strip (VDD)
                    I3: one row a device (1/20, vb3), as many as the netlist stacks, in series
                      through met2 jumpers at alternate row ends; gate bars south, joined by one
@@ -92,7 +92,8 @@ NTRK = ("x", "cg", "cgo", "vcf2", "vcf", "vb3")
 # PMOS band (y of the rows above I3 follow the number of I3 rows)
 Y_I3 = 11.0          # I3 row 1 diffusion bottom
 I3_P = 1.85          # I3 row pitch: W 1.0 + endcap 0.13 (poly.8) + 0.21 (poly.2) + next bar 0.485
-WMAL = 0.8           # MAL's finger width: 4 x 0.8/4 (~0.7 uA: with MA 3 x 5/1 it holds x near 0.39 V)
+WMAL = 0.42          # MAL finger width: 4 x 0.42/4 (~0.3 uA a side: with MA 3 x 5/1 it holds x near 0.37 V)
+MAL_ROW = 0.8        # MAL's row height: kept at the first 0.8 um fingers', so that the resistor bars keep their room
 WIF = 16.0           # I_f's finger width: 4 x 16/4 = 64/4 (8 x 8/4), 2 x 16/2 = 32/2 (8 x 4/2)
 
 # inner column: resistors
@@ -115,6 +116,19 @@ def netlist_l(inst):
     raise ValueError(f"{inst}: no l= in {NETLIST}")
 
 
+def netlist_mim(inst):
+    """Side W (um) of the square MIM `inst` in circuit/kg_boost.spice (W = L)."""
+    with open(NETLIST) as f:
+        for line in f:
+            tok = line.split()
+            if tok and tok[0] == inst:
+                w = [float(t[2:]) for t in tok if t.upper().startswith("W=")]
+                l = [float(t[2:]) for t in tok if t.upper().startswith("L=")]
+                if w and l and w[0] == l[0]:
+                    return w[0]
+    raise ValueError(f"{inst}: no square W=L in {NETLIST}")
+
+
 def netlist_i3():
     """Number of I3 devices in series on side a (XP3a1, XP3a2, ...)."""
     with open(NETLIST) as f:
@@ -126,7 +140,7 @@ def plan(n_i3):
     y = {}
     y["nt1"] = Y_I3 + (n_i3 - 1) * I3_P + 1.0 + 0.3      # n-tap 0.3 above the last I3 row
     y["mal"] = y["nt1"] + M.TAP_W + 0.31                 # MAL 0.3 above the tap (row_margin)
-    y["vbp"] = y["mal"] + WMAL + 0.85                    # PMOS tracks: MAL bar + stub + via1
+    y["vbp"] = y["mal"] + MAL_ROW + 0.85                 # PMOS tracks: MAL bar + stub + via1
     y["vbpc"] = y["vbp"] + 0.55
     y["if"] = y["vbp"] + 1.4                             # I_f bars 0.32 below its diffusion
     y["nt2"] = y["if"] + WIF + 0.3
@@ -448,7 +462,8 @@ def half():
 
     # ---------------------------------------------------------------- capacitors
     ccg_cell, _ = P.mim_cap(8.0, 8.0)
-    cc_cell, _ = P.mim_cap(14.0, 14.0)
+    CC_W = netlist_mim("XCca")              # Cc's side, from the netlist
+    cc_cell, _ = P.mim_cap(CC_W, CC_W)
     cx_cell, _ = P.mim_cap(7.0, 7.0)
     # Ccg over I3: 1.34 from the fb vertical (west), the cgo riser (east) and its own landing
     ccg = (4.0, 10.2, 12.0, 18.2)
@@ -458,7 +473,7 @@ def half():
     # and 1.34 above the cgo riser's top
     ymal_top = sum(ymal) / 2 + 0.2
     cc_y0 = M.snap(max(ccg[3] + 1.6, ymal_top + CAP_KEEP))
-    cc = (6.0, cc_y0, 20.0, cc_y0 + 14.0)
+    cc = (6.0, cc_y0, 6.0 + CC_W, cc_y0 + CC_W)
     assert cc[3] + 0.2 < Y["nt2"], "Cc's plate runs past I_f"
     # Cxd, Cxn over the inner column, 0.42 from the centre line (capm.2a 0.84 to side b's)
     cxd = (xc - 0.42 - 7.0, RES_Y0, xc - 0.42, RES_Y0 + 7.0)
