@@ -24,7 +24,8 @@ WORKERS = 2  # the machine's share: two simulations at a time, one ngspice threa
 
 # The short benches of signoff/kedgegain.toml that judge the transistors (no mismatch samples).
 # Every bench here judges a row (headroom: headroom_margin); NO_ROW would name one that judges none.
-BENCHES = ["gain", "thd", "bw", "noise", "loop", "startup", "headroom", "idd", "func", "bias", "pd", "wake"]
+BENCHES = ["gain", "thd", "bw", "noise", "loop", "startup", "headroom", "idd", "func", "bias", "pd", "wake",
+           "psrr"]
 NO_ROW = set()
 
 # (folder, what it is, configuration, corner, --at)

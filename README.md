@@ -21,7 +21,7 @@ each size beside the device; `doc/design-notes.md` has the reasons that took run
 ## Block diagram
 
 ```
-            kg_insel                kg_lshift                  kg_degen (136-unit string, 8+8 taps)
+            kg_insel                kg_lshift                  kg_degen (272-unit string, 8+8 taps)
  INP ──TG──┐              VDD ─R1─P1 (I1)─┐                 ┌── R_out ── ta_c ─ ... ─ tb_c ── R_out ──┐
  TIN ──TG──┴─ vip ──── gates of M1a (self-cascode, own well at A) ── Aa                             Ab
  INN ──TG──── vin ──── gates of M1b ─────────────────────────────────────────────────────────────────┘
@@ -34,8 +34,8 @@ each size beside the device; `doc/design-notes.md` has the reasons that took run
  G2..G0 ── kg_dec ── s0..s7 (one-hot, switch gates)
  IBIAS ─── kg_bias ── vbp vbn vbpc vbn2 vg1 vcf vcf2 vb3 (start-up on vbpc); I_cm sinks on OUTP, OUTN
  PD ──────┴─ power-down: each bias line to its off rail, g3a/g3b clamped, start-up held off
-           kg_cmrep ── replica load 2·R_L, amplifier: vrep so that OUT sits at VDD/2 (PD opens its divider)
- VDD ──R_L (108 units)── OUTP/OUTN ── Mc_cas ── Mc ;  I_cm        OUTP − OUTN = G·(INP − INN)
+           kg_cmrep ── replica load 4·R_L, amplifier: vrep so that OUT sits at VDD/2 (PD opens its divider)
+ VDD ──R_L (216 units)── OUTP/OUTN ── Mc_cas ── Mc ;  I_cm        OUTP − OUTN = G·(INP − INN)
 ```
 
 Pins of `kedgegain` (`circuit/kedgegain.spice`):

@@ -593,3 +593,29 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     an output redirect in ngspice's control language ("ambiguous output redirect", the run
     void): compare with `gt`. `ac lin 2 1000 100000` gave one point, as in item 36: one AC run
     per frequency.
+53. **Bias branches at half current from narrow or half-size devices moved the folded input and
+    the cascode gate** (first cut of the current cuts, headroom bench at fs_hot, schematic of
+    2026-12-23): the least margin fell from 59.0 to 27.4 mV. The vbpc diode at 0.5/8 (for
+    0.25 µA at the 1/8 diode's density) ran ~70 mV lower in V_SG than the 1/8 (narrow-width
+    effect), which took the I_f source unit's V_SD from 100 to 27 mV; a half PMOS unit 4/4
+    under a 2/2 cascode fed the vcf replica more than half a unit, and d rose 27 mV, so M1's
+    lower device kept 38 mV. Fix: half-current branches from the unit's width at twice its
+    length (vbpc 1/16, NMOS sinks 2/16), the vcf replica from whole units only (one unit a
+    diode; a half unit 8/8 under 4/4 then ran ~14 % under half a unit at fs_hot and d sat 12 mV
+    low), and the vg1 replica diode at the I1 devices' length (2/4; a 4/8 diode put I1 5 % high,
+    2/4 puts it 5 % low, which leaves the string's DC current smaller than before).
+54. **nfet_01v8 at L = 40 has no model** ("could not find a valid modelname", idd bench): the
+    kit bins it to L = 20. Fix: the long vbn2 diode and kg_cmrep's tail are two 0.7/20 in series.
+55. **The narrower MAL broke kg_boost's drawing** (make layout): with 0.42 µm fingers the PMOS
+    band was 0.38 µm lower, Cc no longer fitted under I_f (the script's own check), and the
+    resistor bars of Rz and R_d lost room, so they took more bars and kg_boost grew from 75.2 to
+    78.5 µm, past the lanes beside it in kg_core. Fix: MAL's row keeps the 0.8 µm fingers'
+    height (layout/boost.py MAL_ROW), and Cc's side is read from the netlist.
+56. **The drawn string's joints cost the common-mode boost loop 6.5 deg and the bandwidth 3.6 %**
+    (decks on the extracted core, the loop bench's common-mode case at code 7 and the bw bench
+    at fs_hot, with chosen extracted capacitances removed): 687 joints between half-length
+    units, 0.9 fF each to VSS (0.61 pF in all, twice the 136-unit string's), load the outer
+    string sections' RC, which the common-mode loop crosses near; the n3/g3 wiring cost another
+    3.4 % of bandwidth. With Cc 14 × 14 the extracted core read 151.8 kHz at fs_hot (1 % over
+    the row) and 59.9 deg at ff_hot. Fix: Cc 13 × 13 under Rz = 200 kΩ (section 6); the joints
+    themselves are the heads' poly and contacts, which the unit needs.
