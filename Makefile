@@ -9,8 +9,10 @@
 #   make readme   copies the last runs' results tables (build/signoff/kedgegain and kg_core) into README.md
 #   make crossings  the short benches at the crossings of the ranges (crossings/run.py, signoff sim,
 #                 not in CI) into build/crossings/, and doc/crossings.md
-#   make offset-shares  the offset bench at tt (30 samples), then the offset's shares per device
-#                 group (kedgegain/offset_shares.py, not in CI) into build/offset_shares.md
+#   make offset-shares  the offset bench at tt on the schematics (300 samples: the sum of the shares
+#                 is the schematic's, and 30 samples know a sigma only to 0.80-1.34 times), then the
+#                 offset's shares per device group (kedgegain/offset_shares.py, not in CI) into
+#                 build/offset_shares.md
 #   make mc       the model's long Monte Carlo at each corner (kedgegain/montecarlo.py, not in CI)
 #                 into doc/montecarlo.md
 #   make datasheet  doc/datasheet.md and its plots from the last runs (kedgegain/datasheet.py)
@@ -88,7 +90,7 @@ mc:
 	  --step-run build/mc/step --samples 10000 --seed 1 --kit-seeds 300 --work build/mc/draws --out doc/montecarlo.md
 
 offset-shares:
-	signoff sim signoff/kedgegain.toml offset --corner tt --samples 30 -j 2 --out build/offset_shares/bench
+	signoff sim signoff/kedgegain.toml offset --corner tt --schematic --samples 300 -j 2 --out build/offset_shares/bench
 	$(PYTHON) -m kedgegain.offset_shares --bench build/offset_shares/bench/spec/values.csv
 
 clean:

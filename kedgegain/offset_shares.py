@@ -23,9 +23,16 @@ over its devices. The script gets both factors from the kit at tt, 27 C, 1.8 V:
     point (within OP_TOL) share one set of copies.
 
 The sum over every device is printed beside the bench's own sigma, read from the spec/values.csv
-of a `signoff sim` of the offset bench named by --bench (or not compared); a gap larger than that
-sigma's sampling error would say the first-order sum misses something (a large-signal effect, or
-a mismatch that the gate-referred V_GS does not hold).
+of a `signoff sim` of the offset bench named by --bench (or not compared). The sum is a property of
+the schematic netlists, so the bench must have simulated them all (`signoff sim --schematic`): the
+run folder's netlists/ must hold no extracted block (a NAME.spice beside the NAME.schematic.spice
+ones), else the script stops. An extracted core gives every device another draw at each seed
+(signoff renumbers the extracted devices, and ngspice draws in netlist order), so its 30 samples
+are another 30, not the same ones. A bench sigma over n samples is itself a draw: the script
+prints its 95 % interval (chi-square with n - 1 degrees of freedom) and whether the sum lies in
+it. 30 samples leave that interval at 0.80 to 1.34 times the figure, 300 at 0.93 to 1.09
+(`make offset-shares` runs 300); a sum outside it would say the first-order sum misses something
+(a large-signal effect, or a mismatch that the gate-referred V_GS does not hold).
 MOS devices that carry no DC current (the decoder, the input selector, the off switches) get
 sigma 0 and are listed with their sensitivity, which shows that a gate offset there moves
 nothing.
@@ -47,8 +54,9 @@ import sys
 import time
 
 import numpy as np
+from scipy import stats
 
-from kedgegain import gmid
+from kedgegain import gmid, results
 
 ROOT = gmid.ROOT
 WORK = ROOT / "build" / "offset_shares"
@@ -501,14 +509,57 @@ def fd_values(log, checked):
 # ----------------------------------------------------------------------------- report
 
 def bench_sigma(path):
-    """The offset_sigma row's value from a signoff run's spec/values.csv, or None."""
+    """The offset_sigma row of a `signoff sim` run from its spec/values.csv, or None:
+    {"value": mV, "where": ..., "n": samples}. The run folder (two levels above the file) must
+    name its netlists, and all of them must be schematics: the shares are the schematic's."""
     if path is None:
         return None
+    path = pathlib.Path(path)
     with open(path, newline="") as f:
-        for row in csv.DictReader(f):
-            if row.get("row") == "offset_sigma":
-                return float(row["value"]), row.get("where", "")
-    raise gmid.SimulationError(f"{path}: no offset_sigma row")
+        row = next((r for r in csv.DictReader(f) if r.get("row") == "offset_sigma"), None)
+    if row is None:
+        raise gmid.SimulationError(f"{path}: no offset_sigma row")
+    n = re.search(r"sigma of (\d+) samples", row.get("where", ""))
+    if not n:
+        raise gmid.SimulationError(f"{path}: the offset_sigma row names no sample count "
+                                   f"({row.get('where', '')!r})")
+    run = path.parent.parent
+    if not (run / "netlists").is_dir():
+        raise gmid.SimulationError(f"{run}: no netlists/ folder, so the bench's netlists are "
+                                   "unknown; compare a `signoff sim --schematic` run")
+    extracted, schematic = results.netlists(run)
+    if extracted:
+        raise gmid.SimulationError(
+            f"{path}: the bench simulated {', '.join(extracted)} extracted; the shares are the "
+            "schematic's, and an extracted block draws other values at every seed: rerun the "
+            "bench with `signoff sim ... --schematic`")
+    if not schematic:
+        raise gmid.SimulationError(f"{run}/netlists: no netlist in it")
+    return {"value": float(row["value"]), "where": row.get("where", ""), "n": int(n.group(1))}
+
+
+def sigma_interval(sigma, n, level=0.95):
+    """The two-sided `level` confidence interval of a standard deviation `sigma` estimated from
+    n samples (normal draws): sigma * sqrt((n - 1) / chi2) at the upper and lower quantiles."""
+    if n < 2:
+        raise ValueError("a sigma needs at least 2 samples")
+    dof = n - 1
+    lo = sigma * math.sqrt(dof / stats.chi2.ppf(0.5 + level / 2, dof))
+    hi = sigma * math.sqrt(dof / stats.chi2.ppf(0.5 - level / 2, dof))
+    return lo, hi
+
+
+def comparison(total, bench):
+    """The report's line on the bench: its sigma, the interval, and where the sum lies."""
+    if not bench:
+        return "- The offset bench itself: not given (--bench VALUES_CSV), not compared."
+    lo, hi = sigma_interval(bench["value"], bench["n"])
+    inside = lo <= total <= hi
+    return (f"- The offset bench itself (signoff sim --schematic, {bench['where']}): "
+            f"{bench['value']:.2f} mV, 95 % interval {lo:.2f}–{hi:.2f} mV for {bench['n']} "
+            f"samples; the sum {total:.2f} mV lies {'inside' if inside else 'outside'} it"
+            + ("." if inside else ": the first-order sum misses part of the offset, or the "
+               "bench's draws are not independent."))
 
 
 def _range(values, fmt):
@@ -560,13 +611,7 @@ def report(devs, checked, fd, nominal_mv, bench, netlist_note, notes):
                    + f"{big.path.split('.', 2)[-1]} ({abs(big.sens) * big.sigma:.2f} mV) |")
     out += ["", f"- Sum over all {len(devs)} devices (quadrature): **{total:.2f} mV**.",
             f"- Offset with the nominal models (no mismatch): {nominal_mv:.3f} mV."]
-    if bench:
-        n = re.search(r"of (\d+) samples", bench[1])
-        err = f", known to ±{100 / math.sqrt(2 * (int(n.group(1)) - 1)):.0f} %" if n else ""
-        out.append(f"- The offset bench itself (signoff sim, {bench[1]}{err}): "
-                   f"{bench[0]:.2f} mV.")
-    else:
-        out.append("- The offset bench itself: not given (--bench VALUES_CSV), not compared.")
+    out.append(comparison(total, bench))
     out.append(f"- Netlists: {netlist_note}.")
     out += ["", f"### The {len(checked)} largest device shares, with a finite-difference check "
             "of S", "",
@@ -596,7 +641,7 @@ def netlist_fingerprint():
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--bench", type=pathlib.Path,
-                    help="spec/values.csv of a signoff sim of the offset bench, to compare")
+                    help="spec/values.csv of a signoff sim --schematic of the offset bench, to compare")
     ap.add_argument("--top", type=int, default=10, help="largest device shares to list and check")
     ap.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes at once (<= 2)")
     args = ap.parse_args(argv)

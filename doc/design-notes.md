@@ -230,15 +230,59 @@ drawn core's wiring capacitance costs about 10 %, and 157.5 kHz leaves 5 % above
 
 Step error sigma (30 samples at tt, step bench, the sign-off run of 2026-12-23 with the extracted core): ≤ 0.0070 dB
 (limit 0.1). Offset sigma at +12 dB (offset bench, 30 samples at tt, same run): 8.06 mV against the
-stretch limit of 5 mV, so the stretch row stays unmet; its shares are in § 4.1. The quadrature sum
-of the device shares (12.1 mV) and the 30-sample bench (8.06 mV, known to about ±13 %) differ by
-more than the sampling error; the cause of that gap was not found, and the bench's figure is the
-one the stretch row is judged on. The two largest groups, Mf and the M1 pair, are each about a
-third of the variance: halving the offset would need both about four times their gate area, which
-the A window (Mf's V_GS, M1's V_SG spread) and the boost loops' speed do not leave room for.
+stretch limit of 5 mV, so the stretch row stays unmet. The circuit has changed since (string of 272
+half-length units, replica at quarter scale, bias branches at half current): on the schematic
+(`signoff sim signoff/kedgegain.toml offset --corner tt --schematic`, 2026-12-24) the row reads
+10.76 mV over its 30 seeds and 11.52 mV over 300 samples (95 % interval 10.66–12.52 mV); its shares
+are in § 4.1, with a quadrature sum of 11.29 mV on the same netlists.
 
-Run: `make offset-shares` (kedgegain/offset_shares.py) of 2026-12-23, on the schematic netlists,
-its printed table copied here.
+The sum of the shares and the bench agree; the old gap (a sum of 12.09 mV against 8.06 mV) came
+from comparing two different things, plus a low set of 30 draws. The circuit was not the cause.
+- *Different netlists.* The 8.06 mV came from the extracted core, and the sum came from the
+  schematic. signoff renumbers the extracted devices, and ngspice draws each device's mismatch in netlist
+  order. So a given seed gives every device a different value in the two netlists, and the same
+  seeds 1–30 are 30 different samples. The same netlists (netlist sha256 4abf24d458a0, commit
+  606eb01; kg_core drawn by `layout/kg_core.py` and extracted by signoff) read 11.73 mV on the
+  schematic and 8.06 mV extracted over seeds 1–30.
+- *A low draw.* Over 300 samples that extracted core reads 12.27 mV, which matches the sum. Its ten
+  blocks of 30 seeds read 8.06 (seeds 1–30), 10.01, 13.39, 14.39, 13.03, 10.53, 14.74, 11.62,
+  10.44 and 11.01 mV; on this branch's schematic they read 8.47–14.89 mV. The "±13 %" was one
+  standard error, not a bound: a 30-sample sigma's 95 % interval is 0.80–1.34 times the figure
+  (chi-square, 29 degrees of freedom), 6.42–10.84 mV around 8.06. 12.09 mV lay outside it, an
+  event with a chance of about 0.4 %, and 8.06 mV was also the lowest of the figures recorded
+  over the design's steps.
+- *Checks that ruled out the other causes.* These were scratch runs of signoff's own sample
+  decks and `.spiceinit`, with a copy of the kit's device models in which a per-instance switch
+  multiplies the mismatch term. The AGAUSS call stays in place, so every device keeps its own
+  draw in every sample. With all switches on, the copy reproduces the bench's 30 values exactly.
+  - Independent draws: delvto of 400 instances of nfet_01v8_lvt 4/2 over seeds 1–30 has σ 1.928 mV
+    (the kit's 5.456 mV/√(W·L): 1.929 mV). The correlation between seeds is 0.002 ± 0.048 and
+    between instances 0.000 ± 0.186; independent draws would give ± 0.050 and ± 0.183. Every
+    finger of M1 and Mf is an instance of its own in both netlists, with no m=.
+  - No large-signal effect: the bench run with mismatch in one group alone, group by group (this
+    branch, schematic, seeds 1–30), reads close to each group's share. M1 pair 6.88 mV against a
+    share of 6.82; Mf 6.63 against 6.35; R_d 3.55 against 3.44; Mg/Mc 3.52 against 3.23; I1: P1
+    2.58 against 2.16; I_f units 2.27 against 2.58; I3 1.79 against 1.68. Each of these shares
+    lies within the 95 % interval of 30 samples. Of the eleven groups above 0.5 mV, only I1: R1
+    (1.15 against 0.90 mV) lies just outside it, which about one group in twenty does by
+    chance. The group-alone offsets add up to the full bench sample by sample within 0.32 mV, on
+    offsets of up to 25 mV.
+  - The shares' set-up: ngspice's hsa mode, which signoff sets, only reorders the draws. The
+    nominal offset matches the script's plain runs to 10⁻⁷ mV. A MOS's V_GS at forced current
+    moves by less than its delvto (0.87 times for pfet_01v8_lvt 5/4). The script's copies measure
+    V_GS, so they include that factor, and the group runs agree.
+
+Fix: `make offset-shares` runs the bench on the schematics with 300 samples. offset_shares.py
+stops on a bench run whose netlists/ holds an extracted block. It also prints the bench figure's
+95 % interval and whether the sum lies inside it. The stretch row is still judged on the 30-sample
+figure of the sign-off run. The two largest groups, the M1 pair and Mf, are each about a third of
+the variance. Halving the offset would need both at about four times their gate area, and the A
+window (Mf's V_GS, M1's V_SG spread) and the boost loops' speed do not leave room for that.
+
+Run: the two steps of `make offset-shares` of 2026-12-24 on this branch's schematic netlists
+(circuit/*.spice, sha256 f798368ca286). First `signoff sim signoff/kedgegain.toml offset --corner
+tt --schematic --samples 300 -j 2`, then `python3 -m kedgegain.offset_shares --bench
+build/offset_shares/bench/spec/values.csv`. Its printed table is copied here.
 
 ### 4.1 Offset shares at tt (27 °C, 1.8 V, code 7, both inputs at 0.32 V)
 
@@ -246,55 +290,54 @@ Share of a device = |S| × σ. S: the output offset's sensitivity (ngspice `sens
 
 | group | devices | S (magnitude) | σ of one device | share (mV) | share of σ² | largest device |
 |---|---|---|---|---|---|---|
-| Mf | 4 MOS 4/2 | 1.85–1.87 mV/mV | 1.89 mV | 7.02 | 33.7 % | xkg.xboost.xnfb_2 (3.52 mV) |
-| M1 pair (upper and lower devices) | 16 MOS 5/1.5, 5/4 | 0.111–1.65 mV/mV | 2.05–3.58 mV | 6.92 | 32.8 % | xkg.xls.xm1ub_1 (3.39 mV) |
-| Mg/Mc units | 12 MOS 5/2 | 0.436–0.873 mV/mV | 1.71 mV | 3.66 | 9.1 % | xkg.xmir.xmcb1_2 (1.49 mV) |
-| R_d | 2 R l=202 | 10–10.1 mV/% | 0.24 % | 3.41 | 8.0 % | xkg.xboost.xrdb (2.42 mV) |
-| I_f units | 8 MOS 16/4 | 1.44 mV/mV | 0.75 mV | 3.05 | 6.4 % | xkg.xboost.xpfa1 (1.08 mV) |
-| I1: P1 | 4 MOS 4/4 | 0.83–0.843 mV/mV | 1.52 mV | 2.54 | 4.4 % | xkg.xls.xp1b_1 (1.28 mV) |
-| I3 | 4 MOS 1/20 | 0.39–0.895 mV/mV | 1.34–1.39 mV | 1.85 | 2.3 % | xkg.xboost.xp3b1 (1.20 mV) |
-| I1: R1 | 2 R l=180 | 3.65–3.71 mV/% | 0.258 % | 1.34 | 1.2 % | xkg.xls.xr1b (0.96 mV) |
-| loads R_L | 216 R l=6.835 | 0.082 mV/% | 0.856 % | 1.03 | 0.7 % | xkg.xdeg.xrln106 (0.07 mV) |
-| Mg/Mc R_s | 6 R l=158 | 1.52–3.04 mV/% | 0.195 % | 1.03 | 0.7 % | xkg.xmir.xrcb1 (0.59 mV) |
-| I_cm units (MOS and R_cm) | 8 MOS 4/8; 8 R l=320 | 0.407 mV/mV; 0.998 mV/% | 0.629 mV; 0.193 % | 0.91 | 0.6 % | xbias.xncmp1 (0.26 mV) |
-| bias (shared lines) | 31 MOS; 3 R l=125, l=155, l=360 | 1.81e-13–0.149 mV/mV; 0.000785–0.0844 mV/% | 0.854–2.16 mV; 0.188–0.304 % | 0.24 | 0.0 % | xbias.xpn (0.15 mV) |
-| Mf2 | 2 MOS 4/2 | 0.0663–0.0668 mV/mV | 1.96 mV | 0.18 | 0.0 % | xkg.xboost.xnf2b (0.13 mV) |
-| string | 136 R l=6.835 | 0.000282–0.00761 mV/% | 0.856 % | 0.07 | 0.0 % | xkg.xdeg.xrs014 (0.01 mV) |
-| I_f cascodes | 4 MOS 16/2 | 0.0234 mV/mV | 1.06 mV | 0.05 | 0.0 % | xkg.xboost.xpfca1 (0.02 mV) |
-| Mc_cas | 4 MOS 5/1 | 0.008 mV/mV | 2.52 mV | 0.04 | 0.0 % | xkg.xboost.xnccasb_2 (0.02 mV) |
-| Mcas | 8 MOS 5/1 | 0.004 mV/mV | 2.52 mV | 0.03 | 0.0 % | xkg.xboost.xncasb_1 (0.01 mV) |
-| cmrep replica | 13 MOS; 218 R l=320, l=6.835 | 5.9e-09–7.7e-06 mV/mV; 1.18e-07–5.71e-06 mV/% | 0.629–2.77 mV; 0.193–0.856 % | 0.00 | 0.0 % | xcmrep.xnmc1 (0.00 mV) |
-| active-cascode amplifier MA, MAL | 14 MOS 0.8/4, 5/1 | 4.04e-07–1.36e-06 mV/mV | 2.39–3.33 mV | 0.00 | 0.0 % | xkg.xboost.xnab_3 (0.00 mV) |
-| selector switches | 16 MOS 1/0.9 | 4.78e-18–1.95e-07 mV/mV | 16–17 mV | 0.00 | 0.0 % | xkg.xsw.xsb7 (0.00 mV) |
-| input selector | 8 MOS 0.42/0.15, 0.84/0.15, 1/0.15 | 1.08e-20–1.13e-08 mV/mV | no current | 0.00 | 0.0 % | xinsel.xmpt (0.00 mV) |
-| decoder | 70 MOS 0.42/0.15, 0.84/0.15 | 1.95e-42 mV/mV | no current | 0.00 | 0.0 % | xdec.xmpi2 (0.00 mV) |
+| M1 pair (upper and lower devices) | 16 MOS 5/1.5, 5/4 | 0.116–1.64 mV/mV | 2.03–3.58 mV | 6.82 | 36.5 % | xkg.xls.xm1ua_1 (3.33 mV) |
+| Mf | 4 MOS 4/2 | 1.68 mV/mV | 1.89 mV | 6.35 | 31.6 % | xkg.xboost.xnfb_1 (3.17 mV) |
+| R_d | 2 R l=202 | 10.1 mV/% | 0.24 % | 3.44 | 9.3 % | xkg.xboost.xrdb (2.43 mV) |
+| Mg/Mc units | 12 MOS 5/2 | 0.385–0.77 mV/mV | 1.71 mV | 3.23 | 8.2 % | xkg.xmir.xmcb1_2 (1.32 mV) |
+| I_f units | 8 MOS 16/4 | 1.22 mV/mV | 0.75 mV | 2.58 | 5.2 % | xkg.xboost.xpfa1 (0.91 mV) |
+| I1: P1 | 4 MOS 4/4 | 0.714 mV/mV | 1.51 mV | 2.16 | 3.7 % | xkg.xls.xp1b_1 (1.08 mV) |
+| I3 | 4 MOS 1/20 | 0.354–0.807 mV/mV | 1.34–1.39 mV | 1.68 | 2.2 % | xkg.xboost.xp3b1 (1.08 mV) |
+| loads R_L | 432 R l=2.41 | 0.0396 mV/% | 1.66 % | 1.37 | 1.5 % | xkg.xdeg.xrln036 (0.07 mV) |
+| I1: R1 | 2 R l=180 | 2.47 mV/% | 0.258 % | 0.90 | 0.6 % | xkg.xls.xr1b (0.64 mV) |
+| I_cm units (MOS and R_cm) | 8 MOS 4/8; 8 R l=320 | 0.376 mV/mV; 1.1 mV/% | 0.63 mV; 0.188 % | 0.89 | 0.6 % | xbias.xncmp1 (0.24 mV) |
+| Mg/Mc R_s | 6 R l=158 | 1.22–2.43 mV/% | 0.195 % | 0.82 | 0.5 % | xkg.xmir.xrcb1 (0.47 mV) |
+| I_f cascodes | 4 MOS 16/2 | 0.109 mV/mV | 1.06 mV | 0.23 | 0.0 % | xkg.xboost.xpfca1 (0.12 mV) |
+| string | 272 R l=2.41 | 1.94e-09–0.0079 mV/% | 1.66 % | 0.19 | 0.0 % | xkg.xdeg.xrs170 (0.01 mV) |
+| Mf2 | 2 MOS 4/2 | 0.068 mV/mV | 1.96 mV | 0.19 | 0.0 % | xkg.xboost.xnf2a (0.13 mV) |
+| Mc_cas | 4 MOS 5/1 | 0.00688 mV/mV | 2.52 mV | 0.03 | 0.0 % | xkg.xboost.xnccasb_2 (0.02 mV) |
+| Mcas | 8 MOS 5/1 | 0.00344 mV/mV | 2.52 mV | 0.02 | 0.0 % | xkg.xboost.xncasb_2 (0.01 mV) |
+| active-cascode amplifier MA, MAL | 14 MOS 0.8/4, 5/1 | 1.13e-06–3.58e-06 mV/mV | 2.39–3.33 mV | 0.00 | 0.0 % | xkg.xboost.xnaa_3 (0.00 mV) |
+| selector switches | 16 MOS 1/0.9 | 2.06e-18–7.93e-07 mV/mV | 15.5 mV | 0.00 | 0.0 % | xkg.xsw.xsa7 (0.00 mV) |
+| bias (shared lines) | 44 MOS; 3 R l=250, l=310, l=720 | 4.59e-26–2.72e-06 mV/mV; 9.61e-12–1.99e-10 mV/% | 0.854–2.87 mV; 0.133–0.213 % | 0.00 | 0.0 % | xbias.xpn (0.00 mV) |
+| cmrep replica | 16 MOS; 865 R l=2.41, l=320 | 1.12e-28–2.19e-10 mV/mV; 4.66e-13–1.99e-10 mV/% | 0.63–7.41 mV; 0.188–1.66 % | 0.00 | 0.0 % | xcmrep.xnmc1 (0.00 mV) |
+| input selector | 8 MOS 0.42/0.15, 0.84/0.35, 1/0.15 | 1.08e-20–1.13e-08 mV/mV | no current | 0.00 | 0.0 % | xinsel.xmpt (0.00 mV) |
+| decoder | 70 MOS | 1.83e-52 mV/mV | no current | 0.00 | 0.0 % | xdec.xmpi2 (0.00 mV) |
 | Rz | 2 R l=150 | 0 mV/% | 0.293 % | 0.00 | 0.0 % | xkg.xboost.xrza (0.00 mV) |
 
-- Sum over all 819 devices (quadrature): **12.09 mV**.
-- Offset with the nominal models (no mismatch): 0.762 mV.
-- The offset bench itself (signoff sim, tt, sigma of 30 samples, known to ±13 %): 8.06 mV.
-- Netlists: circuit/*.spice as read, sha256 4abf24d458a0.
+- Sum over all 1834 devices (quadrature): **11.29 mV**.
+- Offset with the nominal models (no mismatch): 0.000 mV.
+- The offset bench itself (signoff sim --schematic, tt, sigma of 300 samples): 11.52 mV, 95 % interval 10.66–12.52 mV for 300 samples; the sum 11.29 mV lies inside it.
+- Netlists: circuit/*.spice as read, sha256 f798368ca286.
 
 #### The 10 largest device shares, with a finite-difference check of S
 
 | device | model, W/L or l | I (µA) | S (sens) | S (±1 mV / ±1 %) | σ | share (mV) |
 |---|---|---|---|---|---|---|
-| xkg.xboost.xnfb_2 | nfet_01v8_lvt 4/2 | 0.117 | -1.867 mV/mV | -1.867 mV/mV | 1.89 mV | 3.52 |
-| xkg.xboost.xnfb_1 | nfet_01v8_lvt 4/2 | 0.117 | -1.867 mV/mV | -1.867 mV/mV | 1.89 mV | 3.52 |
-| xkg.xboost.xnfa_1 | nfet_01v8_lvt 4/2 | 0.117 | +1.852 mV/mV | +1.852 mV/mV | 1.89 mV | 3.49 |
-| xkg.xboost.xnfa_2 | nfet_01v8_lvt 4/2 | 0.117 | +1.852 mV/mV | +1.852 mV/mV | 1.89 mV | 3.49 |
-| xkg.xls.xm1ub_1 | pfet_01v8_lvt 5/4 | 0.443 | -1.653 mV/mV | -1.653 mV/mV | 2.05 mV | 3.39 |
-| xkg.xls.xm1ub_2 | pfet_01v8_lvt 5/4 | 0.443 | -1.653 mV/mV | -1.653 mV/mV | 2.05 mV | 3.39 |
-| xkg.xls.xm1ua_1 | pfet_01v8_lvt 5/4 | 0.443 | +1.653 mV/mV | +1.653 mV/mV | 2.05 mV | 3.39 |
-| xkg.xls.xm1ua_2 | pfet_01v8_lvt 5/4 | 0.443 | +1.653 mV/mV | +1.653 mV/mV | 2.05 mV | 3.39 |
-| xkg.xboost.xrdb | res_high_po_0p35 l=202 | 1.12 | +10.1 mV/% | +10.12 mV/% | 0.24 % | 2.42 |
-| xkg.xboost.xrda | res_high_po_0p35 l=202 | 1.12 | -10.02 mV/% | -10.03 mV/% | 0.24 % | 2.40 |
+| xkg.xls.xm1ua_1 | pfet_01v8_lvt 5/4 | 0.507 | +1.638 mV/mV | +1.638 mV/mV | 2.03 mV | 3.33 |
+| xkg.xls.xm1ua_2 | pfet_01v8_lvt 5/4 | 0.507 | +1.638 mV/mV | +1.638 mV/mV | 2.03 mV | 3.33 |
+| xkg.xls.xm1ub_1 | pfet_01v8_lvt 5/4 | 0.507 | -1.638 mV/mV | -1.638 mV/mV | 2.03 mV | 3.33 |
+| xkg.xls.xm1ub_2 | pfet_01v8_lvt 5/4 | 0.507 | -1.638 mV/mV | -1.638 mV/mV | 2.03 mV | 3.33 |
+| xkg.xboost.xnfb_1 | nfet_01v8_lvt 4/2 | 0.117 | -1.682 mV/mV | -1.682 mV/mV | 1.89 mV | 3.17 |
+| xkg.xboost.xnfb_2 | nfet_01v8_lvt 4/2 | 0.117 | -1.682 mV/mV | -1.682 mV/mV | 1.89 mV | 3.17 |
+| xkg.xboost.xnfa_2 | nfet_01v8_lvt 4/2 | 0.117 | +1.682 mV/mV | +1.682 mV/mV | 1.89 mV | 3.17 |
+| xkg.xboost.xnfa_1 | nfet_01v8_lvt 4/2 | 0.117 | +1.682 mV/mV | +1.682 mV/mV | 1.89 mV | 3.17 |
+| xkg.xboost.xrdb | res_high_po_0p35 l=202 | 1.25 | +10.13 mV/% | +10.15 mV/% | 0.24 % | 2.43 |
+| xkg.xboost.xrda | res_high_po_0p35 l=202 | 1.25 | -10.13 mV/% | -10.15 mV/% | 0.24 % | 2.43 |
 
 Mismatch classes whose copies' mean V_GS is off the circuit's (their devices' S is in the group table):
 
-- xkg.xsw.xsa7 (nfet_03v3_nvt 1/0.9, V_DS 0.596 mV): the copies' mean V_GS 0.9395 V against the circuit's 0.9165 V
-- xkg.xsw.xsb7 (nfet_03v3_nvt 1/0.9, V_DS 0.642 mV): the copies' mean V_GS 0.9405 V against the circuit's 0.9167 V
-- xbias.xpst1 (pfet_01v8 0.5/20, V_DS 218 mV): the copies' mean V_GS 1.8011 V against the circuit's 1.7998 V
+- xkg.xsw.xsa7 (nfet_03v3_nvt 1/0.9, V_DS 1.52 mV): the copies' mean V_GS 0.8913 V against the circuit's 0.8716 V
+- xcmrep.xsm (pfet_01v8 2/0.5, V_DS 0.429 mV): the copies' mean V_GS 1.8515 V against the circuit's 1.8000 V
 
 ## 5. Design failures, causes and fixes
 
@@ -548,3 +591,11 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     devices are near cut-off there with the body effect, so the switch's resistance would be a
     third of R_L and read as the IP's drive. Fix: nfet_01v8_lvt 4/0.42 with pfet_01v8_lvt
     8/0.35, at most 2.1 kΩ over 0 to 1.4 V at that corner (benches/track.sp).
+
+49. **The offset's shares and its bench disagreed, and the cause was not found** (§ 4: a sum of
+    12.09 mV against 8.06 mV). Cause: `make offset-shares` ran the bench without `--schematic`,
+    so it used the extracted core, whose devices draw other values at every seed than the
+    schematic's on which the shares are computed. Its 30 seeds also happened to draw low: 300
+    samples of the same extracted core read 12.27 mV. Fix: the make target runs the bench on the
+    schematics with 300 samples; offset_shares.py refuses an extracted bench and prints the
+    figure's chi-square interval with the sum's place in it (tests/test_offset_shares.py).
