@@ -9,18 +9,13 @@
 #   make readme   copies the last runs' results tables (build/signoff/kedgegain and kg_core) into README.md
 #   make crossings  the short benches at the crossings of the ranges (crossings/run.py, signoff sim,
 #                 not in CI) into build/crossings/, and doc/crossings.md
-<<<<<<< HEAD
-#   make offset-shares  the offset bench at tt (30 samples), then the offset's shares per device
-#                 group (kedgegain/offset_shares.py, not in CI) into build/offset_shares.md
-#   make psrr-samples  the psrr bench on 30 fixed-seed mismatch samples at tt (signoff sim, not in
-#                 CI) into build/psrr_samples/, for the datasheet's supply-rejection spread
-#                 (SIM_FLAGS=--schematic simulates the schematic of the core in place of its layout)
-=======
 #   make offset-shares  the offset bench at tt on the schematics (300 samples: the sum of the shares
 #                 is the schematic's, and 30 samples know a sigma only to 0.80-1.34 times), then the
 #                 offset's shares per device group (kedgegain/offset_shares.py, not in CI) into
 #                 build/offset_shares.md
->>>>>>> offs
+#   make psrr-samples  the psrr bench on 30 fixed-seed mismatch samples at tt (signoff sim, not in
+#                 CI) into build/psrr_samples/, for the datasheet's supply-rejection spread
+#                 (SIM_FLAGS=--schematic simulates the schematic of the core in place of its layout)
 #   make mc       the model's long Monte Carlo at each corner (kedgegain/montecarlo.py, not in CI)
 #                 into doc/montecarlo.md
 #   make datasheet  doc/datasheet.md and its plots from the last runs (kedgegain/datasheet.py)

@@ -662,7 +662,6 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     3.4 % of bandwidth. With Cc 14 × 14 the extracted core read 151.8 kHz at fs_hot (1 % over
     the row) and 59.9 deg at ff_hot. Fix: Cc 13 × 13 under Rz = 200 kΩ (section 6); the joints
     themselves are the heads' poly and contacts, which the unit needs.
-
 57. **The offset's shares and its bench disagreed, and the cause was not found** (§ 4: a sum of
     12.09 mV against 8.06 mV). Cause: `make offset-shares` ran the bench without `--schematic`,
     so it used the extracted core, whose devices draw other values at every seed than the
