@@ -57,10 +57,15 @@ XSv vmid PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 
 """
 
 TAIL = """\
-* I_Mc/4: one NMOS unit 2/8 on vbn (0.5 uA), the replica of Mc's 2 uA at quarter scale, under
+* I_Mc/4: one NMOS 1.93/8 on vbn (~0.48 uA), the replica of Mc's current at quarter scale, under
 *   an nfet_01v8_lvt 4/1 cascode on vbn2, so its V_DS (~0.42 V) is nearer the vbn diode's
 *   (~0.66 V) than rep (0.9 V) would be; uncascoded the units ran 5 % high and lifted OUT by 20 mV.
-XNmc1 qm vbn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   Each volt of error here lands on OUT as R_L (4 I_Mc/4 - I_Mc). Mc runs ~3.5 % under four
+*   vbn units (k times Mg, which carries I_f and the string's small DC current, I1 - M1's): a
+*   whole 2/8 unit put OUT 13 mV (ff_hot) to 25 mV (sf_cold) above VDD/2, over the output
+*   common-mode row's 1.0 V at ff_hot (func bench, extracted core); 1.93/8 puts it 1 to 9 mV
+*   above (operating points at the five corners and ff -10 C).
+XNmc1 qm vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.93 L=8 nf=1 ad=0.56 as=0.56 pd=4.44 ps=4.44
 XNmcc1 rep vbn2 qm VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Mrep: one unit of the I_cm sinks' unit (nfet_01v8 4/8 over 320 kOhm), drain at rep = VDD/2
 *   as the I_cm units' are at OUT, so the 4:1 copy holds.
