@@ -22,6 +22,8 @@
 # signoff's last line decides: only SIGNOFF PASS is signed off.
 
 PYTHON ?= python3
+# simulations at a time in make crossings
+CROSS_J ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all signoff check test gmid degen generated layout layout-png readme datasheet mc crossings offset-shares psrr-samples clean
@@ -78,7 +80,7 @@ datasheet:
 	$(PYTHON) -m kedgegain.datasheet
 
 crossings:
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py -j $(CROSS_J)
 
 # The model bench at each corner (its parameters), the 30-sample step run at tt (about 30 min),
 # then 10 000 model samples a corner (fixed seed) into doc/montecarlo.md.

@@ -3,7 +3,7 @@
 ranges that the locked corners do not hold. Not part of CI (make crossings).
 
 Every run is `signoff sim CONFIG BENCH --corner C [--at ...] --samples 0 -j 1` into its own folder
-build/crossings/<crossing>/<bench>, two at a time. The figures and their status are copied from
+build/crossings/<crossing>/<bench>, two at a time (-j N: N at a time). The figures and their status are copied from
 the table that signoff leaves in each folder (spec/table.md, spec/values.csv); nothing is judged
 here. A run that leaves no table, or a row with no value, is a failure: it is written down with
 the tail of its log, and the script exits 1. A missed row is recorded, not a failure.
@@ -20,7 +20,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
-WORKERS = 2  # the machine's share: two simulations at a time, one ngspice thread each
+WORKERS = 2  # the default share of the machine: two simulations at a time, one ngspice thread each
 
 # The short benches of signoff/kedgegain.toml that judge the transistors (no mismatch samples).
 # Every bench here judges a row (headroom: headroom_margin); NO_ROW would name one that judges none.
@@ -99,6 +99,7 @@ def tail(log, out, n=15):
 
 
 def main():
+    workers = int(sys.argv[sys.argv.index("-j") + 1]) if "-j" in sys.argv else WORKERS
     t0 = time.monotonic()
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                          text=True).stdout.strip()
@@ -107,7 +108,7 @@ def main():
     started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     jobs = [(c, b) for c in CROSSINGS for b in BENCHES]
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         for job, rc, log, secs in pool.map(run, jobs):
             print(f"{job[0][0]:14s} {job[1]:9s} exit {rc}  {secs:6.1f} s", flush=True)
             results[job] = (rc, log, secs)
@@ -118,7 +119,7 @@ def main():
            "",
            "# Crossings run",
            "",
-           f"{len(jobs)} runs, {WORKERS} at a time, {wall / 60:.1f} min wall.",
+           f"{len(jobs)} runs, {workers} at a time, {wall / 60:.1f} min wall.",
            "",
            "Each short transistor bench of signoff/kedgegain.toml ("
            + ", ".join(BENCHES) + ") once at each crossing of the specification's ranges "

@@ -286,6 +286,18 @@ def crossing_worst(path: Path, row: str) -> tuple[float, str]:
     return best
 
 
+def crossing_run(path: Path) -> tuple[str, str]:
+    """(date, commit) of the crossings run, from the first line that crossings/run.py writes."""
+    try:
+        first = path.read_text().splitlines()[0]
+    except (OSError, IndexError):
+        raise DatasheetError(f"{path}: cannot read its first line") from None
+    m = re.search(r" on (\d{4}-\d{2}-\d{2})[ \d:]*, at commit (\w+)", first)
+    if not m:
+        raise DatasheetError(f"{path}: no 'on DATE, at commit C' in its first line")
+    return m.group(1), m.group(2)
+
+
 # ---- the area estimate of the blocks not drawn -------------------------------------------------
 
 _DEV = re.compile(r"^X\S+\s.*?sky130_fd_pr__(\S+)\s(.*)$", re.I)
@@ -620,8 +632,13 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
         f"(bias bench, mean over the last 50 µs of its run) {X}:")
     add("")
     temp_table(add, bias_idd, temps, "µA")
+    cdate, ccommit = crossing_run(crossings)
+    cnote = ("" if cdate == date else
+             f"; that run is of the circuit at commit {ccommit}, {cdate}, before the one above, "
+             "and was not rerun since")
     add(f"The most: {bias_idd[bw_key]:.2f} µA at {bw_key[0]}, {bw_key[1]:g} °C; at the crossings "
-        f"of the ranges {cw:.1f} µA at {cwhere} (`make crossings`, {crossings}) [extracted core]. "
+        f"of the ranges {cw:.1f} µA at {cwhere} (`make crossings`, {crossings}{cnote}) "
+        "[extracted core]. "
         "The output branches hold OUT at VDD/2, so their current goes as VDD / R_L, and the "
         "resistor-set bias branches as 1/R: the fast corner with low resistors at 1.98 V draws "
         "the most.")

@@ -132,6 +132,9 @@ with its source at A; n3 is the Mg/Mc unit's gate at 2 µA; x = V_GS(MA).
 
 ## 2. Noise (review R1, W4)
 
+This section is the record of the circuit as signed off at 01b2df3 (R_L = 200 kΩ, 136 string
+units); the present circuit's shares, the moves since and their figures are in § 6.
+
 Run: noise bench at +12 dB, the whole `signoff run signoff/kedgegain.toml` of 2026-12-23 with the
 extracted core: 214.1 µVrms at tt, 242.6 at fs_hot (limit 250), 195.6–242.6 over the five
 corners. The shares below are from schematic runs of the same bench (`signoff sim
@@ -202,6 +205,9 @@ Together 0.2–7 µVrms at the differential output (tt), against 214 µVrms of .
 of the noise power at the upper bound. Halving µ raises it by √2.
 
 ## 3. The boost loops' stability and gain at 2 kHz (R2, R6)
+
+The figures of this section are of the circuit of 01b2df3 unless § 6 is named: the present
+Cc (13 × 13 under 200 kΩ) and the extracted core's common-mode margin are in § 6 and item 56.
 
 The differential loop at +12 dB carries only the share of Mg's current that crosses R_conv; the
 common-mode loop carries all of it into A, and sees the outer string sections' RC on the way:
@@ -669,3 +675,106 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     samples of the same extracted core read 12.27 mV. Fix: the make target runs the bench on the
     schematics with 300 samples; offset_shares.py refuses an extracted bench and prints the
     figure's chi-square interval with the sum's place in it (tests/test_offset_shares.py).
+58. **The output common mode rose over the row's 1.0 V at ff_hot** (func bench, the signoff run
+    of 2026-12-24 before this fix: 1.0027 V, 5 corners 0.830–1.003 V). Cause: the replica sets
+    OUT = VDD/2 + R_L (4 I_Mc/4 − I_Mc), and Mc ran ~3.5 % under the four vbn units its quarter-
+    scale copy assumed; with I1 5 % lower than before (failure 53's vg1 replica), the string's
+    small DC current into fb, and with it Mg's and Mc's, fell, and OUT rose ~8 mV against the
+    previous 0.995 V. The window is narrow by nature: VDD/2 is 0.81–0.99 V over the supply range,
+    10 mV inside each end of the row. Fix: the replica's I_Mc copy at 1.93/8 (operating points at
+    the five corners and ff −10 °C: OUT − VDD/2 = +0.6 to +9.4 mV; func at ff_hot 0.9907 V).
+
+## 6. Margins: the trade table and the attempts
+
+The three rows that bound the design at the sign-off of 01b2df3 (extracted core): noise 242.6 µVrms
+at fs_hot against 250 (3 %), bandwidth 157.5 kHz at fs_hot against 150 (5 %), supply 28.15 µA at
+tt against 30 (6 %); and 31.75 µA at ff, −10 °C, 1.98 V (a crossing). The aims: 10 % on each
+(noise ≤ 225 µVrms, bandwidth ≥ 165 kHz, supply ≤ 27 µA at tt) and the supply ≤ 30 µA at every
+corner at both temperature ends (row supply_every_corner).
+
+### 6.1 Where the noise comes from (noise bench, +12 dB, schematic, µVrms at the output, both sides)
+
+Grouped from the bench's per-device output (`signoff sim signoff/kedgegain.toml noise --corner C
+--schematic`, 2026-12-23/24); "before" is the circuit of 01b2df3, "now" the present one.
+
+| source | tt before | tt now | fs_hot before | fs_hot now | what sets it |
+|---|---|---|---|---|---|
+| R_d, the folded input's sink | 111.8 | 104.1 | 126.2 | 117.3 | 4kT/R_d, R_d = d/(I_M1 + I3); d is held by M1's margin at fs_hot |
+| Mf | 96.0 | 93.1 | 108.4 | 104.5 | its thermal V_GS noise over R_d (6 % flicker at fs_hot): 1/(g_mf R_d²), g_mf ∝ I3 |
+| the string | 78.8 | 74.7 | 89.6 | 84.6 | √(4kT R_outer-to-R_conv): falls as √R |
+| I3 | 73.1 | 68.9 | 84.1 | 79.1 | 4kTγ g_m3 (8 % flicker), through Z_d (1 + 1/(g_mf R_d)) |
+| M1 | 59.7 | 59.0 | 68.6 | 67.9 | input-referred: through the gain, not R_L |
+| R1 and P1 (I1) | 49.0, 30.3 | 43.5, 27.2 | 56.5, 33.3 | 50.0, 29.8 | currents into A: ∝ R_L |
+| I_cm | 42.5 | 38.8 | 46.2 | 42.4 | on R_L directly |
+| I_f | 42.2 | 38.0 | 48.5 | 43.4 | on R_L through Mc |
+| Mc, Mg and their R_s | 23.0, 16.0; 32.5, 22.5 | 20.7, 14.4; 29.2, 20.2 | 25.7, 17.8; 37.7, 25.9 | 23.1, 15.9; 33.7, 23.0 | ~4kT/R_s on R_L |
+| R_L | 25.3 | 24.1 | 29.1 | 27.6 | √(4kT R_L) |
+| total | 216.6 | 203.7 | 245.8 | 230.6 | |
+
+The transfers (kedgegain/model.py): a current into d reaches the output through
+Z_d = k R_L (1 + 2 (R_outer + 1/g_m1)/R_conv) (0.88 MΩ at tt before), a current into A through
+the same without 1/g_m1, a current on OUT through R_L. Every term but the 1/g_m1 one (about 40 %
+of Z_d) scales with the impedance level; M1's own noise does not.
+
+### 6.2 What each move buys and costs (runs named; schematic unless marked extracted)
+
+| move | noise (fs_hot) | bandwidth (fs_hot) | supply | other rows |
+|---|---|---|---|---|
+| R_L and the string × 0.9 (200 → 180 kΩ; units of 6.03 µm in a test, 2.41 µm half-units as built) | 245.8 → 231.4 µVrms (−5.9 %) | 172.6 → 173.3 kHz (the boost loop, not the output pole, sets it) | loads +0.5 µA a side at tt (VDD/(2 R_L)), +0.6 at ff −10 °C | track time shorter (R_out) |
+| d + 27 mV (a half-size vcf replica unit, first cut) | 230.6 → 223.9 (−2.9 %) | — | — | M1's lower device 59 → 38 mV at fs_hot: the headroom row (≥ 50 mV) leaves no room |
+| output common-mode replica at quarter scale (R_rep = 4 R_L, 864 units) | none | none | −1.1 µA | replica loop 73° at ff_hot |
+| vcf replica 1.5 → 1.0 µA (whole units), vbn2 and kg_cmrep's tail 0.5 → 0.25 µA each, vbpc and vb3 0.5 → 0.25, vg1 0.47 → 0.235, MAL 0.5 → 0.3 µA a side | none: the bias lines are common to both sides | −3 % (170.0 against ~175 kHz before MAL and vb3) | −2.3 µA | x ~15 mV lower (Mcas's margin) |
+| Cc 14 × 14 → 13 × 13 with Rz 150 → 200 kΩ (extracted decks) | not run alone (the whole run reads 228.2 against 227.1 at 14 × 14) | 151.8 → 159.7 kHz (+5 %) | — | common-mode boost loop 59.9 → 58.4° at ff_hot |
+| Cc 14 → 12 (extracted decks) | | 151.8 → 172.1 kHz (+13 %) | — | 59.9 → 52.5°: under the 55° row |
+| Cxn, Cxd 7 × 7 → 10 × 10 (the common-mode lag, extracted decks) | | −8.7 % | — | +10° on the common-mode loop |
+| I_f 4 → 3 µA a side (not taken; estimates, not run) | I_f's share −13 % | −3 to −5 % (G_m of Mg −6 %) | −2 µA | the replica's I_Mc copy and the I_cm units no longer integer ratios; THD at the signal's trough |
+| I1 and M1's current halved (not taken; an estimate from the transfers, not run) | Z_d's 1/g_m1 part doubles, R_d's noise current falls by √2: +18 % on the folded input's share | | −1 µA | |
+
+Moves that gain on one row without spending another's: the bias branches and the replica's
+scale (current only); a higher impedance of the string against the loads is not one (the −2 dB
+code fixes R_tot = 1.26 R_L, so R_outer at +12 dB is ~0.5 R_L whatever the level). The moves that
+trade: the impedance level (noise against current), d (noise against M1's headroom at fs_hot),
+Cc and the common-mode lag (bandwidth against the common-mode loop's margin), I3 (Mf's noise
+against I3's own and R_d's), the drawn string's joints (every joint 0.9 fF to VSS: finer units
+cost the common-mode loop's margin and with it bandwidth).
+
+### 6.3 Attempts, in order (figures at the row's worst corner)
+
+1. R_L × 0.9 alone (full units of 6.03 µm, schematic): noise 231.4 µVrms, bandwidth 173.3 kHz,
+   supply +1 µA. The bandwidth does not move: the differential boost loop at +12 dB (crossing
+   ~0.27 MHz) sets it, not the output pole.
+2. The string of 272 half-length units at R_L = 180 kΩ, the replica at quarter scale and every
+   bias branch at half current from narrow or half-size devices (schematic): noise 223.9,
+   bandwidth 175.0, supply 25.81 µA at tt and 29.48 µA at ff −10 °C; headroom 27.4 mV at fs_hot
+   (failure 53).
+3. Whole-unit vcf replica and long half-current devices (schematic): headroom 59.4 mV, noise
+   230.6 (d back at 0.265 V), supply 26.55 and 30.03 µA at ff −10 °C (over).
+4. MAL at 0.42/4 and the vb3 branch at half current (schematic): supply 26.00 and 29.60 µA,
+   headroom 58.0 mV (fs_hot) and 93.9 (ss_cold), noise 230.6, bandwidth 170.0.
+5. The same on the redrawn core, extracted (Cc 14 × 14): noise 227.1, bandwidth 151.8 kHz,
+   common-mode loop 59.8° at ff_hot (failure 56).
+6. I3 as three 1/20 in series (1/60) with its replica diode likewise (schematic, not taken):
+   noise 230.6 → 228.8 µVrms at fs_hot, the I3 rows one longer in kg_boost; too little to
+   reach the aim.
+7. Cc 13 × 13 under Rz 200 kΩ, and the replica's I_Mc copy at 1.93/8 (failure 58): the
+   sign-off run below.
+
+### 6.4 Where the margins stand (the whole `signoff run signoff/kedgegain.toml` of 2026-12-24, extracted core)
+
+| row | limit | worst | where | margin | aim |
+|---|---|---|---|---|---|
+| noise | ≤ 250 µVrms | 228.2 | fs_hot | 8.7 % (3.0 % at 01b2df3) | 225: short by 3.2 µVrms |
+| bandwidth | ≥ 150 kHz | 159.9 | fs_hot | 6.6 % (5.0 %) | 165: short by 5.1 kHz |
+| supply at tt | ≤ 30 µA | 26.08 | tt | 13.1 % (6.2 %) | 27: met |
+| supply at every corner, both temperature ends | ≤ 30 µA | 29.66 | ff, −10 °C, 1.98 V | 1.1 % (was 31.75 µA, over) | row met |
+| boost loops' phase margin (binds the bandwidth) | ≥ 55° | 58.05 | ff_hot | 5.5 % (10.1 %) | |
+| supply rejection (new row) | ≤ −60 dB | −62.1 | fs_hot, code 7, 100 kHz | 2.1 dB | at 1 kHz ≤ −102.7 dB |
+
+The least of the three fractional margins went from 3 % to 6.6 %, and it is now the bandwidth.
+The bandwidth aim stays short because the extracted core's common-mode boost loop, not the
+noise or the current, sets Cc: the string's joints and the n3/g3 wiring take 10° of that loop's
+margin and ~7 % of the bandwidth (failure 56), and 12 × 12 (172 kHz) leaves 52.5°. The noise aim
+stays 1.4 % short: its next steps trade against rows already at their edge (d against M1's
+headroom at fs_hot, R_L × 0.9 again against the every-corner supply at ff −10 °C, 1.1 %
+left). The supply at tt has room (13 %), but it cannot be spent on R_L: the same µA appear at
+ff −10 °C, 1.98 V, where the row is at 29.7 µA.

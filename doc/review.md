@@ -2,7 +2,7 @@
 
 The findings of the plan's design review (R1–R10), of the review of the first landing
 (W1–W5) and of the review of the drawn, signed-off circuit (X1–X5), and what closes each. Unless another run is named, figures are from the whole
-`signoff run signoff/kedgegain.toml` of 2026-12-23 at the five locked corners, with the core
+`signoff run signoff/kedgegain.toml` of 2026-12-23 at the five locked corners (the circuit of 01b2df3; the X2 row and the planted faults are of the run of 2026-12-24 on the present circuit, whose figures are in README.md and doc/datasheet.md), with the core
 (kg_core: the level shifter, boost, mirror, switches and string of both sides) as extracted from
 its layout (C only) and the rest (input selector, decoder, bias, output common-mode replica) on
 the schematic; the run's table marks every row "schematic" because those blocks are not drawn.
@@ -26,7 +26,7 @@ The core's own checks are from `signoff run signoff/kg_core.toml` of the same da
 | W4 noise paths misread or missing | the budget with the outer-section term (design notes § 2: transimpedance ≈ 0.88 MΩ at tt, 1.02 MΩ at fs_hot); a cited Hooge estimate of the poly resistors' 1/f noise (§ 2.1), kept out of the signed figure | 0.2–7 µVrms of resistor 1/f at tt against 214 µVrms | done as asked; the estimate is a bound, not a simulation |
 | W5 a second floor under fb | MA as 3 × nfet_01v8_lvt 5/1 at ~0.7 µA; headroom bench prints Mcas and x | x 0.334–0.450 V; Mcas margin 68 mV at fs_hot (least), 174–488 mV elsewhere | met with margin; x stays above W5's 0.15–0.2 V, which would need a level shift that the window at sf_cold has no room for |
 | X1 the bias start-up never released at ff, −10 °C, 1.98 V | bias bench (`benches/bias.sp`: supply and reference ramped from zero, no operating point first; the start-up device's current and the vbpc cascodes' room read on probe copies), rows startup_release and bias_cascode_margin at every corner at −10 and 70 °C; design notes § 5 item 42 | the start-up device's current 0.24–1.86 pA (limit 1 nA); the vbpc cascodes' least margin 84.4 mV (fs_hot, −10 °C; limit 50 mV); supply at ff −10 °C 1.98 V 31.75 µA (bias bench; was 35.7 µA) and 31.8 µA at the ff_cold crossing (`make crossings`, 84 runs) | met (startup_release, bias_cascode_margin); the supply at ff_cold stays above 30 µA, outside the row's own condition (1.8 V, tt), in `signoff/pending` with its corrected cause |
-| X2 odd outer sections at codes 5 and 7 turn supply and common mode into differential output | psrr bench (`benches/psrr.sp`: an AC volt on VDD, OUTP − OUTN at 1 kHz and 100 kHz, every code, nominal), project row supply_rejection (≤ −60 dB, every corner); core_cmdm at every code (row core_symmetry); design notes § 5 item 51 | the old string at sf_cold: code 7 −40.8 dB at 1 kHz (the review's −41); the string of 272 half units (equal outer sections at every code), schematic, `signoff sim … psrr --schematic` of 2026-12-23: at most −146.8 dB at 1 kHz and −111.3 dB at 100 kHz over the five corners, core_cmdm at most −102.2 dB; 30 mismatch samples at tt (schematic): worst −52.5 dB at 1 kHz, −47.3 dB at 100 kHz | the string is repaired; the drawn core is being redrawn for it, so the extracted figures come with that run; in `signoff/pending` as review-X2 until then |
+| X2 odd outer sections at codes 5 and 7 turn supply and common mode into differential output | psrr bench (`benches/psrr.sp`: an AC volt on VDD, OUTP − OUTN at 1 kHz and 100 kHz, every code, nominal), project row supply_rejection (≤ −60 dB, every corner); core_cmdm at every code (row core_symmetry); design notes § 5 item 51 | the old string at sf_cold (schematic): code 7 −40.8 dB at 1 kHz (the review's −41); the string of 272 half-length units (equal outer sections at every code) on the redrawn core, extracted, `signoff run` of 2026-12-24: at most −102.7 dB at 1 kHz and −62.1 dB at 100 kHz (fs_hot, code 7: the drawn core's own balance of capacitance) over the five corners; core_symmetry at every code at most −56.4 dB (ss_cold); 30 mismatch samples at tt in the datasheet | met: closed |
 | X3 the sequencer's outputs unknown in normal use | seq bench (`benches/seq/`): a power-up case on a second instance, TEST low from time 0, no TCK edge, RST_N pulsed, GAIN through the eight codes; design notes § 5 item 41 | 0 failures with the power-up case (174 on the old RTL, all from that case); routed: setup slack 58.30 ns, hold 0.292 ns, 0 route and antenna violations; test pass −0.084 to −0.029 dB | met (sequencer_bench, the flow rows, test_pass) |
 | X4 the output's drive not stated | track bench (`benches/track.sp`): a sampler of 1, 2 and 4 pF reset to VSS and switched onto each output at +12 dB and full swing; R_out by AC; row track_time | R_out 175 (ff_hot) to 231 kΩ (fs_hot); track time to half an LSB of 10 bits with 2 pF: 4.36–6.58 µs (limit 10 µs); 1 pF 3.12–4.57 µs; 4 pF 6.72–10.57 µs (over 10 µs at ss_cold, sf_cold and fs_hot, stated in the datasheet) | met (track_time) |
 | X5 replicas drawn differently from their originals | the review's estimate (R_d ≈ 3 % and R1 ≈ 6 % above their single-piece replicas R_r and R1r; not simulated) | kg_bias is not drawn yet | open: later work (kg_bias drawn, each replica from the same pieces as its original), in `signoff/pending` as review-X5 |
