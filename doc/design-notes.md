@@ -723,7 +723,7 @@ of Z_d) scales with the impedance level; M1's own noise does not.
 | R_L and the string × 0.9 (200 → 180 kΩ; units of 6.03 µm in a test, 2.41 µm half-units as built) | 245.8 → 231.4 µVrms (−5.9 %) | 172.6 → 173.3 kHz (the boost loop, not the output pole, sets it) | loads +0.5 µA a side at tt (VDD/(2 R_L)), +0.6 at ff −10 °C | track time shorter (R_out) |
 | d + 27 mV (a half-size vcf replica unit, first cut) | 230.6 → 223.9 (−2.9 %) | — | — | M1's lower device 59 → 38 mV at fs_hot: the headroom row (≥ 50 mV) leaves no room |
 | output common-mode replica at quarter scale (R_rep = 4 R_L, 864 units) | none | none | −1.1 µA | replica loop 73° at ff_hot |
-| vcf replica 1.5 → 1.0 µA (whole units), vbn2 and kg_cmrep's tail 0.5 → 0.25 µA each, vbpc and vb3 0.5 → 0.25, vg1 0.47 → 0.235, MAL 0.5 → 0.3 µA a side | none: the bias lines are common to both sides | −3 % (170.0 against ~175 kHz before MAL and vb3) | −2.3 µA | x ~15 mV lower (Mcas's margin) |
+| vcf replica 1.5 → 1.0 µA (whole units), vbn2 and kg_cmrep's tail 0.5 → 0.25 µA each, vbpc and vb3 0.5 → 0.25, vg1 0.47 → 0.235, MAL 0.5 → 0.3 µA a side | none: the bias lines are common to both sides | −3 % (170.0 against ~175 kHz before MAL and vb3) | −2.3 µA | x unchanged (0.388 V at fs_hot, headroom bench) |
 | Cc 14 × 14 → 13 × 13 with Rz 150 → 200 kΩ (extracted decks) | not run alone (the whole run reads 228.2 against 227.1 at 14 × 14) | 151.8 → 159.7 kHz (+5 %) | — | common-mode boost loop 59.9 → 58.4° at ff_hot |
 | Cc 14 → 12 (extracted decks) | | 151.8 → 172.1 kHz (+13 %) | — | 59.9 → 52.5°: under the 55° row |
 | Cxn, Cxd 7 × 7 → 10 × 10 (the common-mode lag, extracted decks) | | −8.7 % | — | +10° on the common-mode loop |
