@@ -12,6 +12,7 @@ Writes doc/crossings.md.
 import concurrent.futures
 import datetime
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -65,14 +66,19 @@ def run(job):
     return job, p.returncode, log, time.monotonic() - t0
 
 
+def cells(line):
+    """A markdown table line's cells; a pipe escaped as \\| (in a row's text) does not split."""
+    return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+
+
 def read_table(out):
     """Signoff's table rows (dicts by column) and the netlists signoff wrote for the run."""
     table = out / "spec" / "table.md"
     if not table.exists():
         return None, set()
     lines = [l for l in table.read_text().splitlines() if l.startswith("|")]
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
-    rows = [dict(zip(head, (c.strip() for c in l.strip("|").split("|")))) for l in lines[2:]]
+    head = cells(lines[0])
+    rows = [dict(zip(head, cells(l))) for l in lines[2:]]
     netlists = {"extracted " + f.name[:-len(".spice")] if not f.name.endswith(".schematic.spice")
                 else "schematic " + f.name[:-len(".schematic.spice")]
                 for f in (out / "netlists").glob("*.spice")}
@@ -154,7 +160,7 @@ def main():
                 printed = [l.split(": ", 1)[1] for l in log.splitlines() if l.startswith(bench + " ")]
                 notes.append(f"- {bench} (judged by no row) printed: " + "; ".join(printed))
             for r in rows:
-                s = spec.get(r["Row"], {})
+                s = spec.get(r["Row"].replace("\\|", "|"), {})
                 name = s.get("name", r["Row"])
                 if "corners" in s:
                     name += f" (specified at {', '.join(s['corners'])} only)"
