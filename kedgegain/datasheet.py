@@ -633,7 +633,7 @@ def build(run: Path, core: Path, mc: Path, crossings: Path, out: Path, date: str
     add("")
     temp_table(add, bias_idd, temps, "µA")
     cdate, ccommit = crossing_run(crossings)
-    cnote = ("" if cdate == date else
+    cnote = (f", run of {cdate} at commit {ccommit}" if cdate == date else
              f"; that run is of the circuit at commit {ccommit}, {cdate}, before the one above, "
              "and was not rerun since")
     add(f"The most: {bias_idd[bw_key]:.2f} µA at {bw_key[0]}, {bw_key[1]:g} °C; at the crossings "

@@ -126,7 +126,10 @@ Open items, with their figures and reasons, are listed in `signoff/pending`; the
 findings R1–R10, W1–W5 and X1–X5, the model's agreement and the planted faults are traced, each with the run that shows it, in `doc/review.md`; design
 failures met on the way, with their causes and fixes, and the tables the sizes rest on are in
 `doc/design-notes.md`. `doc/crossings.md` holds the short benches at the crossings of the
-specification's ranges that the five locked corners do not hold (`make crossings`, not in CI).
+specification's ranges that the five locked corners do not hold (`make crossings`, not in CI;
+its run of 2026-12-24 at 6ee4eef, extracted core: 91 runs, every binding row met, the least
+margins bandwidth 159.3 kHz and headroom 58.5 mV at sf 70 °C, noise 223.4 µVrms at ff 70 °C with
+res/cap high, the supply 29.66 µA at ff −10 °C 1.98 V).
 
 The drawn core (`make layout-png`, generated from build/layout/kg_core.gds by layout/render.py):
 

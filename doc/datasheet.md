@@ -166,7 +166,7 @@ The 2 pF case is held at most 10 µs at every corner (row track_time). With 4 pF
 | fs_hot | 24.06 µA | 23.53 µA |
 | ff_hot | 29.66 µA | 28.95 µA |
 
-The most: 29.66 µA at ff_hot, -10 °C; at the crossings of the ranges 31.8 µA at ff_cold (`make crossings`, doc/crossings.md; that run is of the circuit at commit 45a301e, 2026-12-23, before the one above, and was not rerun since) [extracted core]. The output branches hold OUT at VDD/2, so their current goes as VDD / R_L, and the resistor-set bias branches as 1/R: the fast corner with low resistors at 1.98 V draws the most.
+The most: 29.66 µA at ff_hot, -10 °C; at the crossings of the ranges 29.7 µA at ff_cold (`make crossings`, doc/crossings.md, run of 2026-12-24 at commit 6ee4eef) [extracted core]. The output branches hold OUT at VDD/2, so their current goes as VDD / R_L, and the resistor-set bias branches as 1/R: the fast corner with low resistors at 1.98 V draws the most.
 
 ## Power-down and wake-up
 

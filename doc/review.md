@@ -25,7 +25,7 @@ The core's own checks are from `signoff run signoff/kg_core.toml` of the same da
 | W3 the benches never reach the input common-mode range | gain and THD benches also at input common mode 0.29 and 0.35 V (project rows gain_error_cm, thd_cm) | gain error −0.095 dB worst (fs_hot, vcm 0.29); THD −57.7 dBc worst (fs_hot, vcm 0.29) | met |
 | W4 noise paths misread or missing | the budget with the outer-section term (design notes § 2: transimpedance ≈ 0.88 MΩ at tt, 1.02 MΩ at fs_hot); a cited Hooge estimate of the poly resistors' 1/f noise (§ 2.1), kept out of the signed figure | 0.2–7 µVrms of resistor 1/f at tt against 214 µVrms | done as asked; the estimate is a bound, not a simulation |
 | W5 a second floor under fb | MA as 3 × nfet_01v8_lvt 5/1 at ~0.7 µA; headroom bench prints Mcas and x | x 0.334–0.450 V; Mcas margin 68 mV at fs_hot (least), 174–488 mV elsewhere | met with margin; x stays above W5's 0.15–0.2 V, which would need a level shift that the window at sf_cold has no room for |
-| X1 the bias start-up never released at ff, −10 °C, 1.98 V | bias bench (`benches/bias.sp`: supply and reference ramped from zero, no operating point first; the start-up device's current and the vbpc cascodes' room read on probe copies), rows startup_release and bias_cascode_margin at every corner at −10 and 70 °C; design notes § 5 item 42 | the start-up device's current 0.24–1.86 pA (limit 1 nA); the vbpc cascodes' least margin 84.4 mV (fs_hot, −10 °C; limit 50 mV); supply at ff −10 °C 1.98 V 31.75 µA (bias bench; was 35.7 µA) and 31.8 µA at the ff_cold crossing (`make crossings`, 84 runs) | met (startup_release, bias_cascode_margin); the supply at ff_cold stays above 30 µA, outside the row's own condition (1.8 V, tt), in `signoff/pending` with its corrected cause |
+| X1 the bias start-up never released at ff, −10 °C, 1.98 V | bias bench (`benches/bias.sp`: supply and reference ramped from zero, no operating point first; the start-up device's current and the vbpc cascodes' room read on probe copies), rows startup_release and bias_cascode_margin at every corner at −10 and 70 °C; design notes § 5 item 42 | the start-up device's current 0.24–1.86 pA (limit 1 nA); the vbpc cascodes' least margin 84.4 mV (fs_hot, −10 °C; limit 50 mV); supply at ff −10 °C 1.98 V 31.75 µA (bias bench; was 35.7 µA) and 31.8 µA at the ff_cold crossing (`make crossings` of 45a301e, 84 runs); on the present circuit (272-unit string, the current cuts) 29.66 µA there, bias bench of the `signoff run` of 2026-12-24 (row supply_every_corner) and 29.66 µA at the ff_cold crossing (`make crossings` of 6ee4eef, 91 runs) | met (startup_release, bias_cascode_margin, supply_every_corner) |
 | X2 odd outer sections at codes 5 and 7 turn supply and common mode into differential output | psrr bench (`benches/psrr.sp`: an AC volt on VDD, OUTP − OUTN at 1 kHz and 100 kHz, every code, nominal), project row supply_rejection (≤ −60 dB, every corner); core_cmdm at every code (row core_symmetry); design notes § 5 item 51 | the old string at sf_cold (schematic): code 7 −40.8 dB at 1 kHz (the review's −41); the string of 272 half-length units (equal outer sections at every code) on the redrawn core, extracted, `signoff run` of 2026-12-24: at most −102.7 dB at 1 kHz and −62.1 dB at 100 kHz (fs_hot, code 7: the drawn core's own balance of capacitance) over the five corners; core_symmetry at every code at most −56.4 dB (ss_cold); 30 mismatch samples at tt in the datasheet | met: closed |
 | X3 the sequencer's outputs unknown in normal use | seq bench (`benches/seq/`): a power-up case on a second instance, TEST low from time 0, no TCK edge, RST_N pulsed, GAIN through the eight codes; design notes § 5 item 41 | 0 failures with the power-up case (174 on the old RTL, all from that case); routed: setup slack 58.30 ns, hold 0.292 ns, 0 route and antenna violations; test pass −0.084 to −0.029 dB | met (sequencer_bench, the flow rows, test_pass) |
 | X4 the output's drive not stated | track bench (`benches/track.sp`): a sampler of 1, 2 and 4 pF reset to VSS and switched onto each output at +12 dB and full swing; R_out by AC; row track_time | R_out 175 (ff_hot) to 231 kΩ (fs_hot); track time to half an LSB of 10 bits with 2 pF: 4.36–6.58 µs (limit 10 µs); 1 pF 3.12–4.57 µs; 4 pF 6.72–10.57 µs (over 10 µs at ss_cold, sf_cold and fs_hot, stated in the datasheet) | met (track_time) |
@@ -35,7 +35,7 @@ Further checks made with the drawn core:
 
 | check | shown by | figure | status |
 |---|---|---|---|
-| crossings of the ranges not held by the locked corners | `make crossings` (not part of CI; 84 runs on the extracted core, the bias, power-down and wake-up benches included), `doc/crossings.md` | every binding row met at all seven crossings; least headroom 62.3 mV, least bandwidth 157.2 kHz, most noise 238.1 µVrms, least loop margin 61.1°, worst THD −68.5 dBc, OUT up to 0.998 V (ff 70 °C with res high), wake-up at most 16.7 µs (fs −10 °C) | met; the supply current, bound at 1.8 V typical, reads 31.8 µA at ff −10 °C 1.98 V res low (35.7 µA before the start-up repair, X1), in `signoff/pending` as a seen item |
+| crossings of the ranges not held by the locked corners | `make crossings` of 2026-12-24 at 6ee4eef (not part of CI; 91 runs on the present circuit with the extracted core, the bias, power-down, wake-up and supply-rejection benches included), `doc/crossings.md` | every binding row met at all seven crossings; least headroom 58.5 mV (sf 70 °C), least bandwidth 159.3 kHz (sf 70 °C), most noise 223.4 µVrms (ff 70 °C res high), least loop margin 58.4° (ff −10 °C), worst THD −62.9 dBc (sf 70 °C), OUT 0.810–0.995 V, wake-up at most 17.2 µs (fs −10 °C), supply at most 29.66 µA (ff −10 °C 1.98 V res low), supply rejection at most −62.6 dB | met; the stretch row thd_typical (−65 dBc, bound at tt) reads −62.9 dBc at sf 70 °C, printed as a stretch miss in `doc/crossings.md` |
 | kg_core drawn: DRC, LVS (netgen), extraction | `signoff run signoff/kg_core.toml` | DRC clean, LVS match, area 29 919 µm² | met |
 | the two sides' symmetry on the extracted core | project row core_symmetry (kg_core.toml) | −54.6 dB worst (ss_cold) | met |
 | the model against the transistors | the model bench (`kedgegain/model_bench.py`: block runs of the listed cells at each corner fit kedgegain/model.py; the whole circuit's +12 dB gain on transistors is the reference) | model − transistors −0.0024 (ff_hot) to −0.0088 dB (sf_cold) | met (model_agreement, ±0.1 dB); the model's noise and bandwidth are within 1.2 % and 0.2 % of the noise and bw benches at each corner (model bench notes against the same run's benches) |
