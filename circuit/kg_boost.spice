@@ -77,7 +77,8 @@ XNccasa_2 OUTP cga xca VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1
 *   (review W5): 2 x 5/1 left Mcas 49 mV at fs_hot (extracted core), 3 x 5/1 70 mV (schematic).
 *   MAL 4 x 0.42/4 pfet_01v8 on vbp (~0.07 uA a finger, 0.3 uA a side) as its load: gain ~ 40 dB
 *   (weak inversion: g_m r_o does not fall with the current). 4 x 0.8/4 drew 0.5 uA a side; the
-*   narrower fingers save 0.4 uA in all; x stays at 0.388 V at fs_hot (headroom bench, schematic).
+*   narrower fingers save 0.4 uA in all. x at fs_hot: 0.380 V now, 0.388 V at 01b2df3 (headroom bench,
+*   schematic, both with every change of the margins, not MAL alone).
 XNAa_1 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNAa_2 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNAa_3 cgoa xa VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -92,7 +92,7 @@ NTRK = ("x", "cg", "cgo", "vcf2", "vcf", "vb3")
 # PMOS band (y of the rows above I3 follow the number of I3 rows)
 Y_I3 = 11.0          # I3 row 1 diffusion bottom
 I3_P = 1.85          # I3 row pitch: W 1.0 + endcap 0.13 (poly.8) + 0.21 (poly.2) + next bar 0.485
-WMAL = 0.42          # MAL finger width: 4 x 0.42/4 (~0.3 uA a side: with MA 3 x 5/1 it holds x near 0.39 V)
+WMAL = 0.42          # MAL finger width: 4 x 0.42/4 (~0.3 uA a side: with MA 3 x 5/1 it holds x at 0.38 V at fs_hot)
 MAL_ROW = 0.8        # MAL's row height: kept at the first 0.8 um fingers', so that the resistor bars keep their room
 WIF = 16.0           # I_f's finger width: 4 x 16/4 = 64/4 (8 x 8/4), 2 x 16/2 = 32/2 (8 x 4/2)
 

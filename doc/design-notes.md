@@ -69,6 +69,22 @@ boost loop's gain and the folded node d, not M1 alone, set it. The device facts 
 all eleven process and temperature lines (1.62 V, and 1.98 V for ff) are in § 1.1, from
 `make gmid`.
 
+The same table for the present circuit (the margins of § 6: 272-unit string, R_L 180 kΩ, the
+current cuts), from the whole `signoff run signoff/kedgegain.toml` of 2026-12-24 (circuit of
+6a349fb) with the extracted core; the clean-clone CI run of 62d6baa wrote the same values:
+
+| corner | least margin | where | M1 lower device at 0.165 V | M1 pair g_m/g_ds at 0.165 V / 0.475 V | I1 (P1) at 0.475 V | I_f source | Mcas | x | switch drive at 0.475 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 80.7 mV | Mf | 329 mV | 394 / 499 | 465 mV | 98 mV | 294 mV | 0.387 V | 555 mV |
+| ss_cold | 93.9 | I_f source | 474 | 429 / 499 | 137 | 94 | 392 | 0.443 | 146 |
+| sf_cold | 79.8 | I1 (P1) | 519 | 435 / 502 | 80 | 90 | 502 | 0.389 | 192 |
+| fs_hot | 56.4 | M1 lower | 56 | 54 / 429 | 451 | 104 | 90 | 0.380 | 573 |
+| ff_hot | 62.3 | Mf | 175 | 240 / 480 | 802 | 103 | 198 | 0.326 | 978 |
+
+fs_hot at the lowest input stays the binding end (56.4 mV, 57.4 before); I1 at sf_cold reads
+79.8 mV (69.9 before) and Mcas 90 mV at fs_hot (68 before). These are the readings of the two runs;
+the changes of § 6 were not run one at a time here, so no single change is named as their cause.
+
 ### 1.1 Device facts at the eleven lines
 
 `make gmid` (kedgegain/headroom.py) prints them into build/gmid/headroom.md; the tables are copied
@@ -723,7 +739,7 @@ of Z_d) scales with the impedance level; M1's own noise does not.
 | R_L and the string × 0.9 (200 → 180 kΩ; units of 6.03 µm in a test, 2.41 µm half-units as built) | 245.8 → 231.4 µVrms (−5.9 %) | 172.6 → 173.3 kHz (the boost loop, not the output pole, sets it) | loads +0.5 µA a side at tt (VDD/(2 R_L)), +0.6 at ff −10 °C | track time shorter (R_out) |
 | d + 27 mV (a half-size vcf replica unit, first cut) | 230.6 → 223.9 (−2.9 %) | — | — | M1's lower device 59 → 38 mV at fs_hot: the headroom row (≥ 50 mV) leaves no room |
 | output common-mode replica at quarter scale (R_rep = 4 R_L, 864 units) | none | none | −1.1 µA | replica loop 73° at ff_hot |
-| vcf replica 1.5 → 1.0 µA (whole units), vbn2 and kg_cmrep's tail 0.5 → 0.25 µA each, vbpc and vb3 0.5 → 0.25, vg1 0.47 → 0.235, MAL 0.5 → 0.3 µA a side | none: the bias lines are common to both sides | −3 % (170.0 against ~175 kHz before MAL and vb3) | −2.3 µA | x unchanged (0.388 V at fs_hot, headroom bench) |
+| vcf replica 1.5 → 1.0 µA (whole units), vbn2 and kg_cmrep's tail 0.5 → 0.25 µA each, vbpc and vb3 0.5 → 0.25, vg1 0.47 → 0.235, MAL 0.5 → 0.3 µA a side | none: the bias lines are common to both sides | −3 % (170.0 against ~175 kHz before MAL and vb3) | −2.3 µA | x at fs_hot 0.388 → 0.380 V and Mcas's margin 70 → 92 mV (headroom bench, schematic: 01b2df3 against the present circuit, every change together) |
 | Cc 14 × 14 → 13 × 13 with Rz 150 → 200 kΩ (extracted decks) | not run alone (the whole run reads 228.2 against 227.1 at 14 × 14) | 151.8 → 159.7 kHz (+5 %) | — | common-mode boost loop 59.9 → 58.4° at ff_hot |
 | Cc 14 → 12 (extracted decks) | | 151.8 → 172.1 kHz (+13 %) | — | 59.9 → 52.5°: under the 55° row |
 | Cxn, Cxd 7 × 7 → 10 × 10 (the common-mode lag, extracted decks) | | −8.7 % | — | +10° on the common-mode loop |
