@@ -82,17 +82,15 @@ datasheet:
 crossings:
 	$(PYTHON) crossings/run.py -j $(CROSS_J)
 
-# The model bench at each corner (its parameters), the 30-sample step run at tt (about 30 min),
-# then 10 000 model samples a corner (fixed seed) into doc/montecarlo.md.
+# The model's Monte Carlo into doc/montecarlo.md: 10 000 model samples a corner (fixed seed), with
+# the parameters of the model bench at each corner and the 30-sample step bench at tt, both read
+# from the signoff run (MC_RUN, written by `make signoff`), so that the figures are of the same run
+# as the README's table and the datasheet.
+MC_RUN ?= build/signoff/kedgegain
 mc:
-	@mkdir -p build/mc
-	@for c in tt ss_cold sf_cold fs_hot ff_hot; do \
-	  signoff sim signoff/kedgegain.toml model --corner $$c -j 1 --out build/mc/model_$$c \
-	    || echo "model bench failed at $$c (listed in doc/montecarlo.md)"; \
-	done
-	signoff sim signoff/kedgegain.toml step --corner tt -j 2 --out build/mc/step
-	$(PYTHON) -m kedgegain.montecarlo --runs $(foreach c,tt ss_cold sf_cold fs_hot ff_hot,build/mc/model_$(c)) \
-	  --step-run build/mc/step --samples 10000 --seed 1 --kit-seeds 300 --work build/mc/draws --out doc/montecarlo.md
+	@test -f $(MC_RUN)/spec/values.csv || { echo "mc: no signoff run in $(MC_RUN) (make signoff first)"; exit 1; }
+	$(PYTHON) -m kedgegain.montecarlo --runs $(foreach c,tt ss_cold sf_cold fs_hot ff_hot,$(MC_RUN)/spec/model/$(c)) \
+	  --step-run $(MC_RUN) --samples 10000 --seed 1 --kit-seeds 300 --work build/mc/draws --out doc/montecarlo.md
 
 offset-shares:
 	signoff sim signoff/kedgegain.toml offset --corner tt --schematic --samples 300 -j 2 --out build/offset_shares/bench

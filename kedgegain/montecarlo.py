@@ -3,10 +3,12 @@ the yield against +-0.3 dB, at every corner whose model-bench run is given; writ
 doc/montecarlo.md beside the transistors' 30-sample step sigma, with two checks of the kit's own
 draws that say whether and why the two agree.
 
-    python3 -m kedgegain.montecarlo --runs build/mc/model_tt ... --step-run build/mc/step \
-        [--samples 10000] [--seed 1] [--kit-seeds 300] [--out doc/montecarlo.md]
+    python3 -m kedgegain.montecarlo --runs build/signoff/kedgegain/spec/model/tt ... \
+        --step-run build/signoff/kedgegain [--samples 10000] [--seed 1] [--kit-seeds 300] \
+        [--out doc/montecarlo.md]       (`make mc` runs this on the last `make signoff` run)
 
---runs: folders of `signoff sim signoff/kedgegain.toml model --corner C` runs; each must hold one
+--runs: folders of model bench runs (the signoff run's spec/model/C, or the folder of a
+`signoff sim signoff/kedgegain.toml model --corner C` run); each must hold one
 model_params.json (written by kedgegain.model_bench), whose parameters (unit mismatch from the
 kit's coefficients, copy-ratio sensitivities and the common factors from the block runs) feed
 kedgegain.model.sample. A folder without it (a failed run) is listed as a failure in the document
@@ -236,9 +238,9 @@ def render(args, date, sources, failures, results, trans, draws, kit) -> str:
              "each sample draws every string and load unit and each side's Mg and Mc fingers and "
              "source resistors (kedgegain.model.sample), the common factors (M1's g_m/g_o, the "
              "loop gain at 2 kHz, the output's conductance) at the corner's values.")
-    L += ["", "Parameter source: the model bench (`signoff sim signoff/kedgegain.toml model "
-          "--corner C`, kedgegain/model_bench.py: block runs of the listed cells at the corner, "
-          "the core extracted), one run a corner. Mismatch coefficients: the kit's "
+    L += ["", "Parameter source: the model bench of signoff/kedgegain.toml at each corner (the "
+          "run folders below; kedgegain/model_bench.py: block runs of the listed cells at the "
+          "corner, the core extracted), one run a corner. Mismatch coefficients: the kit's "
           "(combined/continuous/models_global.spice, as the bench read them).", ""]
     L += ["| corner | run folder | model - transistors at +12 dB | unit sigma | copy-ratio sigma a side |",
           "|---|---|---|---|---|"]

@@ -159,7 +159,8 @@ Other targets: `make layout` (draws the core into build/layout/kg_core.gds), `ma
 `make gmid` (gm/ID tables and headroom device facts into build/gmid/, not in CI), `make degen`
 (regenerates the string and replica netlists from their generators), `make readme` (copies the
 last runs' tables into this file), `make datasheet` (doc/datasheet.md and its plots from the
-same runs and build/psrr_samples), `make mc` (the model's Monte Carlo into doc/montecarlo.md),
+same runs and build/psrr_samples), `make mc` (the model's Monte Carlo into doc/montecarlo.md, from the model and step benches of
+the last `make signoff` run),
 `make crossings`, `make offset-shares` (the offset's shares by device, build/offset_shares.md)
 and `make psrr-samples` (the supply-rejection bench on 30 fixed-seed mismatch samples at tt,
 build/psrr_samples, for the datasheet); the last four are not in CI.
