@@ -699,6 +699,13 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     previous 0.995 V. The window is narrow by nature: VDD/2 is 0.81–0.99 V over the supply range,
     10 mV inside each end of the row. Fix: the replica's I_Mc copy at 1.93/8 (operating points at
     the five corners and ff −10 °C: OUT − VDD/2 = +0.6 to +9.4 mV; func at ff_hot 0.9907 V).
+59. **The loop bench ran out of time at ss_cold** (clean-clone CI run of 8eb597e: the tool's
+    30-minute time-out stopped it at level 0.475, code 5, so loop_phase_margin,
+    cascode_phase_margin and replica_phase_margin had no value there and the run failed). Cause:
+    the bench makes 198 AC analyses a corner, and each starts its operating point afresh; on the
+    extracted netlist at ss_cold that point needs dynamic gmin stepping, so the corner takes an
+    estimated 34 minutes while the other benches share the machine (21.5 of its 24 level-code
+    steps in 30 minutes; the clean-clone CI run of 62d6baa had finished it within the time-out). Fix: `patience = 3` in signoff/kedgegain.toml. No row or figure changes.
 
 ## 6. Margins: the trade table and the attempts
 
