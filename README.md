@@ -3,8 +3,9 @@
 kedgegain is a programmable gain amplifier IP for SKY130 (sky130A). It sits between the
 photodiode transimpedance stage and the 10-bit SAR ADC of a wrist-worn optical heart-rate chip
 and gives −2 to +12 dB in eight 2 dB steps (gain = −2 + 2·code dB, code on G2..G0) from a
-1.62–1.98 V supply, −10 to 70 °C, under 30 µA. Input: single-ended, common mode 0.32 V ± 30 mV,
-at most 0.25 Vpp; output: differential, common mode held at VDD/2 by a replica, 2 pF per side.
+1.62–1.98 V supply, −10 to 70 °C, under 30 µA. Input: single-ended on INP against INN, both at
+a common mode of 0.32 V ± 30 mV, at most 0.25 Vpp (INP − INN within ±0.125 V, a DC difference
+included); output: differential, common mode held at VDD/2 by a replica, 2 pF per side.
 A power-down pin PD turns every bias off between the LED pulses of a duty-cycled front end,
 with the reference off (0.15–0.43 nA at every corner at −10 and 70 °C, limit 100 nA), and the
 amplifier wakes within 15.3 µs at the worst corner (limit 20 µs); both from the results table's
@@ -44,7 +45,7 @@ Pins of `kedgegain` (`circuit/kedgegain.spice`):
 |---|---|---|
 | VDD, VSS | supply | 1.62–1.98 V |
 | INP | in | signal from the TIA: 0.32 V ± 30 mV common mode, ≤ 0.25 Vpp |
-| INN | in | the TIA's reference level (the pair's other input) |
+| INN | in | the TIA's reference level, held at INP's common mode; a DC difference between INP and INN is amplified with the signal and counts against the input range |
 | TIN | in | tester input, selected when TSEL = 1 |
 | TSEL | in | 1 = tester input (from the sequencer) |
 | G2, G1, G0 | in | gain code, binary, VDD-level logic; gain = −2 + 2·code dB |

@@ -12,7 +12,7 @@ A programmable gain amplifier for SKY130 between a photodiode transimpedance sta
 |---|---|---|
 | VDD, VSS | supply | 1.62–1.98 V |
 | INP | in | signal from the TIA: 0.32 V ± 30 mV common mode, ≤ 0.25 Vpp |
-| INN | in | the TIA's reference level (the pair's other input) |
+| INN | in | the TIA's reference level, held at INP's common mode; a DC difference between INP and INN is amplified with the signal and counts against the input range |
 | TIN | in | tester input, selected when TSEL = 1 |
 | TSEL | in | 1 = tester input (from the sequencer) |
 | G2, G1, G0 | in | gain code, binary, VDD-level logic |
@@ -28,8 +28,8 @@ A programmable gain amplifier for SKY130 between a photodiode transimpedance sta
 |---|---|
 | supply VDD | 1.62 to 1.98 V (1.8 V typical) |
 | temperature | −10 to 70 °C |
-| input common mode | 0.29 to 0.35 V (0.32 V typical) |
-| input signal | ≤ 0.25 Vpp single-ended (≤ 0.125 Vpp at +12 dB for the THD figure) |
+| input common mode | 0.29 to 0.35 V (0.32 V typical), INP and INN alike |
+| input signal | ≤ 0.25 Vpp single-ended: INP − INN within ±0.125 V, a DC difference included (≤ 0.125 Vpp at +12 dB for the THD figure) |
 | load | 2 pF on each output |
 | reference | 1.0 µA out of IBIAS |
 

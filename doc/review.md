@@ -30,6 +30,7 @@ The core's own checks are from `signoff run signoff/kg_core.toml` of the same da
 | X3 the sequencer's outputs unknown in normal use | seq bench (`benches/seq/`): a power-up case on a second instance, TEST low from time 0, no TCK edge, RST_N pulsed, GAIN through the eight codes; design notes § 5 item 41 | 0 failures with the power-up case (174 on the old RTL, all from that case); routed: setup slack 58.30 ns, hold 0.292 ns, 0 route and antenna violations; test pass −0.083 to −0.028 dB | met (sequencer_bench, the flow rows, test_pass) |
 | X4 the output's drive not stated | track bench (`benches/track.sp`): a sampler of 1, 2 and 4 pF reset to VSS and switched onto each output at +12 dB and full swing; R_out by AC; row track_time | R_out 158 (ff_hot) to 207 kΩ (fs_hot); track time to half an LSB of 10 bits with 2 pF: 4.14–6.14 µs (limit 10 µs); 1 pF 2.98–4.32 µs; 4 pF 6.29–9.71 µs (4.36–6.58, 3.12–4.57 and 6.72–10.57 µs at 01b2df3) | met (track_time) |
 | X5 replicas drawn differently from their originals | the review's estimate (R_d ≈ 3 % and R1 ≈ 6 % above their single-piece replicas R_r and R1r; not simulated) | kg_bias is not drawn yet | open: later work (kg_bias drawn, each replica from the same pieces as its original), in `signoff/pending` as review-X5 |
+| INN's level not stated: a DC difference between INP and INN is amplified with the signal | README and datasheet: the INN pin row and the input rows of the operating conditions | none (words only) | stated |
 
 Further checks made with the drawn core:
 
