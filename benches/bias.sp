@@ -47,6 +47,8 @@ Vr_pfc_b r_pfc_b 0 dc 0
 .save v(vdd) v(ibias) v(outp) v(outn) i(vdd) v(xdut.xcore.vbpc) v(xdut.xcore.xbias.st)
 + v(xdut.xcore.xkg.pfa) v(xdut.xcore.xkg.fba) i(vr_su_d) v(r_pf_s) v(r_pf_d) v(r_pfc_s) v(r_pfc_d)
 + @m.xr_pf.msky130_fd_pr__pfet_01v8[vdsat] @m.xr_pfc.msky130_fd_pr__pfet_01v8[vdsat]
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 tran 0.2u 200u
 meas tran idd_avg avg i(vdd) from=150u to=200u

@@ -16,8 +16,14 @@ let hd = (v(outp)-v(outn))/(v(inp)-v(inn))
 write bw.raw hd
 * the other codes' responses, bw_<code>.raw, for the datasheet's curves only (no figure)
 foreach c 0 1 2 3 4 5 6
-  alterparam code=$c
-  reset
+  let vdd_ = @vdd[dc]
+  let c_ = $c
+  let b2_ = vdd_*floor(c_/4)
+  let b1_ = vdd_*(floor(c_/2)-2*floor(c_/4))
+  let b0_ = vdd_*(c_-2*floor(c_/2))
+  alter vg2 dc=$&b2_
+  alter vg1 dc=$&b1_
+  alter vg0 dc=$&b0_
   ac dec 20 100 100meg
   let hd = (v(outp)-v(outn))/(v(inp)-v(inn))
   write bw_{$c}.raw hd

@@ -5,7 +5,7 @@ kedgegain core_cmdm: common-mode to differential conversion of the drawn core, e
 * same AC signal (the TIA's 1 kOhm on each); any differential output comes from an imbalance
 * between the core's a and b sides (its layout: tap lines, fb, A, d, n3 and the outputs), so
 * cmdm_db = 20 log10 |(OUTP - OUTN) / v_in| at 2 kHz and at 100 kHz judges the core's symmetry.
-* Every code 0..7 (alterparam and reset, as the gain bench steps codes): each code selects its
+* Every code 0..7 (alterparam and reset): each code selects its
 * own pair of taps and switches, whose balance the row judges. A code: op, the gain pins read
 * back (G2..G0 must carry the code set), the two common-mode AC runs, then INN's AC set to 0 for
 * the gain at 2 kHz, which must be the code's -2 + 2 code within 0.5 dB. Printed a code:

@@ -18,6 +18,9 @@ Vpd pd_s 0 dc 0
 Vg0 g0_s 0 pulse(0 {vdd} 2m 5n 5n {2m-5n} 4m)
 Vg1 g1_s 0 pulse(0 {vdd} 4m 5n 5n {4m-5n} 8m)
 Vg2 g2_s 0 pulse(0 {vdd} 8m 5n 5n {8m-5n} 16m)
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
+.save v(g2) v(g1) v(g0) v(inp) v(inn) v(outp) v(outn)
 .control
 tran 2u 16m
 write func.raw v(g2) v(g1) v(g0) v(inp) v(inn) v(outp) v(outn)

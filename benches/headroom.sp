@@ -134,6 +134,8 @@ Vr_sw_d r_sw_d 0 dc 0
 Vr_sw_g r_sw_g 0 dc 0
 Vr_sw_s r_sw_s 0 dc 0
 Vr_sw_b r_sw_b 0 dc 0
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 * ---- lowest input, code 7
 op

@@ -10,6 +10,8 @@ XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 .param code=7
 Vinp inp_s 0 dc 0.32
 Vinn inn_s 0 dc 0.32
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 tran 1u 300u
 meas tran idd_avg avg i(vdd) from=200u to=300u

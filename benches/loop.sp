@@ -7,6 +7,11 @@ kedgegain loop: boost-loop and active-cascode-loop gain by double injection
 * with both inputs at 0.165, 0.32 and 0.475 V. Each T goes to loop_<loop>_<mode>_<level>_<code>.raw;
 * the post script (kedgegain.post loop) prints each phase margin. The common-mode replica loop
 * (vrepo/vrep, one loop) is probed the same way once per input level: loop_rep_<level>.raw.
+* Cost: every AC run solves its own operating point (ngspice skips it only in a linear circuit),
+* 198 a corner. The code is set by altering the gain-pin sources (static.spice's Vg2..Vg0, at VDD
+* or 0) and the level by altering the input sources, so the circuit is parsed once, not once a
+* code; KLU is the linear solver (this bench has no .noise). Every phase margin came out the same
+* in every printed digit (design notes, section 7).
 .include ../circuit/kedgegain_core.spice
 .include fixture.spice
 .include static.spice
@@ -26,13 +31,22 @@ Icb 0 cgb dc 0 ac 0
 * common-mode replica probe (amplifier output -> I_cm gate line), a single loop
 Vrp vrepo vrep dc 0 ac 0
 Irp 0 vrep dc 0 ac 0
+.options klu
+.save v(n3a) v(n3b) v(g3a) v(g3b) v(cgoa) v(cgob) v(cga) v(cgb) v(vrepo) v(vrep)
+.save i(vla) i(vlb) i(vca) i(vcb) i(vrp)
 .control
 foreach lvl 0.165 0.32 0.475
+  alter vinp dc=$lvl
+  alter vinn dc=$lvl
   foreach c 0 1 2 3 4 5 6 7
-    alterparam code=$c
-    reset
-    alter vinp dc=$lvl
-    alter vinn dc=$lvl
+    let vdd_ = @vdd[dc]
+    let c_ = $c
+    let b2_ = vdd_*floor(c_/4)
+    let b1_ = vdd_*(floor(c_/2)-2*floor(c_/4))
+    let b0_ = vdd_*(c_-2*floor(c_/2))
+    alter vg2 dc=$&b2_
+    alter vg1 dc=$&b1_
+    alter vg0 dc=$&b0_
     foreach lp boost acasc
       strcmp isb $lp boost
       if $isb = 0
@@ -89,10 +103,9 @@ foreach lvl 0.165 0.32 0.475
     end
     destroy all
   end
-  alterparam code=0
-  reset
-  alter vinp dc=$lvl
-  alter vinn dc=$lvl
+  alter vg2 dc=0
+  alter vg1 dc=0
+  alter vg0 dc=0
   alter vrp acmag=1
   ac dec 20 0.1 1g
   set p1 = $curplot

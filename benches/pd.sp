@@ -24,6 +24,8 @@ Vg2 g2_s 0 {vdd*b2}
 Vg1 g1_s 0 {vdd*b1}
 Vg0 g0_s 0 {vdd*b0}
 .save v(vdd) v(outp) v(outn) i(vdd) i(vinp) i(vinn) i(vtin)
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 tran 0.5u 400u
 meas tran idd_pd avg i(vdd) from=300u to=400u

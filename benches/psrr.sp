@@ -4,7 +4,7 @@ kedgegain psrr: supply to differential output, every code, 1 kHz and 100 kHz
 * and PD keep their DC levels. The supply_rejection row runs it nominal (no mismatch), so any
 * OUTP - OUTN comes from how the circuit's two sides share what follows VDD (I1 and I3 into the
 * string's ends, design review X2); `make psrr-samples` runs it on mismatch samples at tt.
-* For each code 0..7 (alterparam and reset, as the gain bench steps codes):
+* For each code 0..7 (the gain-pin sources altered, as the gain bench steps codes; KLU solves):
 *   op                   the gain pins read back: the code that G2..G0 carry must be the code set
 *                        (and OUTP - OUTN at DC, a note: a mismatch sample's offset)
 *   ac, Vdd's AC = 1     psrr = 20 log10 |OUTP - OUTN| at 1 kHz and at 100 kHz, in dB re 1 V/V
@@ -22,11 +22,18 @@ XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 Vinp inp_s 0 dc 0.32 ac 0
 Vinn inn_s 0 dc 0.32
 .save v(vdd) v(inp) v(outp) v(outn) v(g2) v(g1) v(g0)
+.options klu
 .control
 foreach c 0 1 2 3 4 5 6 7
-  alterparam code=$c
-  reset
   destroy all
+  let vdd_ = @vdd[dc]
+  let c_ = $c
+  let b2_ = vdd_*floor(c_/4)
+  let b1_ = vdd_*(floor(c_/2)-2*floor(c_/4))
+  let b0_ = vdd_*(c_-2*floor(c_/2))
+  alter vg2 dc=$&b2_
+  alter vg1 dc=$&b1_
+  alter vg0 dc=$&b0_
   set code_v = none vos_v = none p1_v = none p100_v = none g_v = none gerr_v = none
   op
   let half_ = v(vdd)/2
@@ -44,6 +51,7 @@ foreach c 0 1 2 3 4 5 6 7
   alter @vdd[acmag]=0
   alter @vinp[acmag]=1
   ac lin 1 1000 1000
+  alter @vinp[acmag]=0
   let g_ = db(mag((v(outp)-v(outn))/v(inp)))
   let gerr_ = abs(g_ - (-2 + 2*$c))
   set g_v = "$&g_"

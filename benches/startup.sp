@@ -20,6 +20,8 @@ Vpd pd_s 0 dc 0
 Vg2 g2_s 0 dc {vdd*b2} pwl(0 0 10u {vdd*b2})
 Vg1 g1_s 0 dc {vdd*b1} pwl(0 0 10u {vdd*b1})
 Vg0 g0_s 0 dc {vdd*b0} pwl(0 0 10u {vdd*b0})
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 op
 write startup_op.raw v(outp) v(outn)

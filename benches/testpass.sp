@@ -59,6 +59,8 @@ Rgain2 gain_s GAIN2 50
 Rgain1 gain_s GAIN1 50
 Rgain0 gain_s GAIN0 50
 .save v(tck) v(g2) v(g1) v(g0) v(tsel) v(strobe) v(tin) v(inn) v(outp) v(outn)
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 * stop = td + 8 T
 tran 2u 8.42m

@@ -14,6 +14,9 @@ XDUT VDD 0 INP INN TIN TSEL G2 G1 G0 PD IBIAS OUTP OUTN kedgegain
 Vinp inp_s 0 dc {vcm} sin({vcm} {amp} 2k)
 Vinn inn_s 0 dc {vcm}
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
+.save v(outp) v(outn) v(inp) v(inn)
 .control
 set appendwrite
 foreach c 0 4 7

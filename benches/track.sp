@@ -96,6 +96,8 @@ Vinjn ijn OUTN 0
 .save v(xdut.xcore.xkg.xca) v(xdut.xcore.xkg.xcb) v(xdut.cga) v(xdut.cgb)
 .save v(xdut.xcore.xkg.sca1) v(xdut.xcore.xkg.scb1)
 .save v(xdut.xcore.xbias.scmp1) v(xdut.xcore.xbias.scmn1) v(xdut.vrep)
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 alterparam injp=1
 reset

@@ -22,6 +22,8 @@ Vg2 g2_s 0 {vdd*b2}
 Vg1 g1_s 0 {vdd*b1}
 Vg0 g0_s 0 {vdd*b0}
 .save v(pd) v(outp) v(outn)
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 foreach c 0 7
   alterparam code=$c

@@ -38,6 +38,8 @@ Vg1 g1_s 0 {vdd*b1}
 Vg0 g0_s 0 {vdd*b0}
 .option method=gear
 .save v(pd) v(g2) v(g1) v(g0) v(inp) v(inn) v(outp) v(outn)
+* KLU as the linear solver (this bench has no .noise, which KLU breaks)
+.options klu
 .control
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c

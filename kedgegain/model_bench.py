@@ -9,7 +9,8 @@ extracted, the other blocks' schematics) set. Every deck below includes those tw
 whole-circuit decks also include the parents circuit/kedgegain_core.spice and
 circuit/kedgegain.spice and the benches' fixture (benches/fixture.spice, benches/static.spice).
 
-Runs (ngspice, one thread, in SIGNOFF_DIR):
+Runs (ngspice, one thread, in SIGNOFF_DIR; the two whole-circuit decks step the code by altering
+the gain-pin sources and solve with KLU, the block decks, which run .noise, keep Sparse):
   whole.sp   the IP, both inputs at 0.32 V, INP driven (as benches/gain.sp): the operating point
              and AC at 2 kHz of codes 0..7 (gain_<c>.raw); at code 7 the operating point of every
              net (op_7.raw), which places the blocks below, and the differential output port
@@ -213,6 +214,16 @@ def kit_mismatch(header: Path) -> dict[str, float]:
 
 # --------------------------------------------------------------------------- decks
 
+def set_code(code: str = "$c") -> list[str]:
+    """Control lines that put the gain pins at a code by altering static.spice's Vg2..Vg0 (VDD or
+    0), so that the circuit is parsed once rather than once a code (alterparam and reset)."""
+    return ["  let vdd_ = @vdd[dc]", f"  let c_ = {code}",
+            "  let b2_ = vdd_*floor(c_/4)",
+            "  let b1_ = vdd_*(floor(c_/2)-2*floor(c_/4))",
+            "  let b0_ = vdd_*(c_-2*floor(c_/2))",
+            "  alter vg2 dc=$&b2_", "  alter vg1 dc=$&b1_", "  alter vg0 dc=$&b0_"]
+
+
 def whole_deck(r: Runner) -> list[str]:
     lines = r.prelude("kedgegain model bench: the whole circuit, gain at 2 kHz and output port",
                       True)
@@ -222,16 +233,15 @@ def whole_deck(r: Runner) -> list[str]:
         f"Vinn inn_s 0 dc {VCM}",
         "* differential test current into OUTP and out of OUTN (off in the gain runs)",
         "Iout OUTN OUTP dc 0 ac 0",
+        ".options klu",
         ".control",
         "foreach c " + " ".join(str(c) for c in CODES),
-        "  alterparam code=$c",
-        "  reset",
+        *set_code(),
         "  ac lin 1 2000 2000",
         "  write gain_{$c}.raw v(outp) v(outn) v(inp) v(inn)",
         "  destroy all",
         "end",
-        "alterparam code=7",
-        "reset",
+        *set_code("7"),
         "op",
         "write op_7.raw",
         "alter vinp acmag=0",
@@ -256,6 +266,7 @@ def loop_deck(r: Runner) -> list[str]:
         "Ila 0 g3a dc 0 ac 0",
         "Vlb n3b g3b dc 0 ac 0",
         "Ilb 0 g3b dc 0 ac 0",
+        ".options klu",
         ".control",
     ]
 
@@ -273,9 +284,9 @@ def loop_deck(r: Runner) -> list[str]:
             "  alter ila acmag=0", "  alter ilb acmag=0", "  alter ilb acphase=0",
             "  destroy all",
         ]
-    lines += ["foreach c " + " ".join(str(c) for c in CODES), "  alterparam code=$c", "  reset"]
+    lines += ["foreach c " + " ".join(str(c) for c in CODES), *set_code()]
     lines += tian("lin 1 2000 2000", "loop2k_{$c}.raw")
-    lines += ["end", "alterparam code=7", "reset"]
+    lines += ["end", *set_code("7")]
     lines += tian("dec 20 10 100meg", "loop7.raw")
     lines += [".endc"]
     return lines

@@ -706,6 +706,16 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     extracted netlist at ss_cold that point needs dynamic gmin stepping, so the corner takes an
     estimated 34 minutes while the other benches share the machine (21.5 of its 24 level-code
     steps in 30 minutes; the clean-clone CI run of 62d6baa had finished it within the time-out). Fix: `patience = 3` in signoff/kedgegain.toml. No row or figure changes.
+60. **CI ran past its 7200 s** (the landing CI of bdabebd, a change to words only: it was stopped
+    inside the kedgegain spec check). Cause: the sign-off cost. On this 8-core machine the
+    clean-clone CI of bdabebd spent 7977 s in `signoff run signoff/kedgegain.toml` and 255 s in
+    `signoff run signoff/kg_core.toml`; its benches' runs added up to 56,062 s, the loop bench
+    16,448 s and the thd bench 13,438 s of it. Each code change reparsed the whole netlist
+    (alterparam and reset), and every analysis ran on Sparse, ngspice's default solver. The
+    landing CI of 922ae8c had taken 4294 s of the 7200, so a slower or busier machine went past. Fix: section 7. KLU in every bench without
+    .noise; the gain code set by altering the gain-pin sources instead of alterparam and reset;
+    `.save` of what the post reads. Both runs together then take 3473 s here. No row, corner,
+    code, level, sample or fault changed, and the figures are the same (section 7).
 
 ## 6. Margins: the trade table and the attempts
 
@@ -801,3 +811,82 @@ stays 1.4 % short: its next steps trade against rows already at their edge (d ag
 headroom at fs_hot, R_L × 0.9 again against the every-corner supply at ff −10 °C, 1.1 %
 left). The supply at tt has room (13 %), but it cannot be spent on R_L: the same µA appear at
 ff −10 °C, 1.98 V, where the row is at 29.7 µA.
+
+## 7. Sign-off cost
+
+Both `signoff run`s, the sum of their checks' seconds in report.json, on this machine (8 cores,
+AMD EPYC, eight simulations at a time):
+
+| run | kedgegain spec | kedgegain faults | kg_core, all checks | sum |
+|---|---|---|---|---|
+| before: clean-clone CI of bdabebd, 2026-12-25 | 7659 s | 319 s | 255 s | 8232 s (137 min) |
+| after: `make` on this commit's circuits and benches, 2026-12-25 | 3075 s | 135 s | 263 s | 3473 s (57.9 min) |
+
+The aim is 1800 s on 8 cores. It is not met on this machine, and it stands in signoff/pending
+as aim-signoff_cost. This machine ran the same runs about twice as slowly as the landing CI did
+(4294 s there for the whole CI of 922ae8c).
+
+Each bench's time, from the same two runs: the time from a run folder's first file to its last,
+summed over the bench's runs (corners, `at` values, samples). This is wall time while eight runs
+shared the machine, so it is close to the bench's CPU time.
+
+| bench | runs | before (s) | after (s) | × | what bought it |
+|---|---|---|---|---|---|
+| loop | 5 | 16,448 | 5548 | 3.0 | KLU; codes and levels by `alter` (one parse a corner, not 27); `.save` of the probes |
+| thd | 15 | 13,438 | 5410 | 2.5 | KLU; `.save` of the four nodes the post reads |
+| step | 210 | 6459 | 3157 | 2.0 | KLU; the lower code by `alter` (one parse a run, not two) |
+| gain | 15 | 3015 | 1071 | 2.8 | KLU; codes by `alter` |
+| track | 5 | 3024 | 1017 | 3.0 | KLU |
+| func | 5 | 2114 | 925 | 2.3 | KLU; `.save` |
+| wakegain | 1 | 1452 | 643 | 2.3 | KLU |
+| model | 5 | 2123 | 616 | 3.4 | KLU and codes by `alter` in its two whole-circuit decks (its block decks run .noise: Sparse) |
+| bw | 5 | 695 | 512 | 1.4 | KLU; codes by `alter` |
+| bias | 10 | 1263 | 472 | 2.7 | KLU |
+| startup | 5 | 1099 | 440 | 2.5 | KLU |
+| psrr | 5 | 1458 | 437 | 3.3 | KLU; codes by `alter` |
+| wake | 5 | 687 | 299 | 2.3 | KLU |
+| offset | 30 | 559 | 284 | 2.0 | KLU |
+| testpass | 1 | 530 | 209 | 2.5 | KLU |
+| headroom | 5 | 606 | 193 | 3.1 | KLU |
+| pd | 10 | 499 | 192 | 2.6 | KLU |
+| idd | 11 | 313 | 150 | 2.1 | KLU |
+| flow | 1 | 188 | 146 | 1.3 | none (OpenROAD flow) |
+| noise | 5 | 89 | 88 | 1.0 | none: KLU breaks .noise |
+| seq | 1 | 2 | 0 | | none |
+| all | | 56,062 | 21,808 | 2.6 | |
+
+The figures: values.csv of the two runs, value by value (928 values under 35 rows). 25 rows are
+equal in every digit, among them the three phase-margin rows (495 values), gain, bandwidth, noise,
+supply and supply rejection. Where they differ, the greatest differences are:
+
+- thd, thd_cm, thd_typical: 4.3e-5 dB;
+- wake_time: 16.5 ns (fs_hot, code 0: 14.815 to 14.798 µs; ss_cold 15.952 to 15.955 µs);
+- startup: 0.85 ns;
+- pd_current: 4e-6 nA; pd_outputs: 2.6e-8 mV; pd_outputs_in_rails: 1e-7 mV;
+  pd_input_current: 1e-7 nA;
+- offset_sigma: 7e-11 mV.
+
+These come from the transient's time steps, which KLU's slightly different round-off moves. The
+datasheet prints each of them with fewer digits than the difference reaches.
+
+What was weighed and not done:
+
+- **Operating points reused.** An AC analysis always solves its own operating point in ngspice;
+  the noopac option skips it only in a linear circuit. With a loop bench AC at ss_cold, the point
+  takes about 2.0 s of 2.9 s (KLU), about 800 Newton iterations through dynamic gmin stepping,
+  at tt too. Trials at ss_cold, code 5, level 0.475, on the extracted netlist:
+  - nodesets on every node, from the solved point (`wrnodev`), brought it to 7 iterations, with
+    the same outputs;
+  - nodesets on the 47 top-level nodes, or on the 1798 nodes of the schematic blocks, did not
+    help (804 and 806 iterations);
+  - itl1 = 400 or 1000, gminfactor = 100, noopiter, and rshunt all still took 654 to 1701
+    iterations. rshunt = 1e12 moved OUTP by 0.7 mV, and source stepping and the transient
+    operating point ended on other solutions (OUTP 0.412 V against 0.817 V).
+  A deck cannot set nodesets from its .control section, so a plain deck cannot reuse a point.
+- **The AC span** of the loop bench (0.1 Hz to 1 GHz, 201 points): the sweep is about 0.9 s of
+  an analysis's 2.9 s. It was left as it was.
+- **Transient stop times and steps** (thd: 5 periods, 0.5 µs, reltol 1e-5): shortening them
+  moves the THD figures, and this change keeps every figure. They were left as they were.
+- **Parallel `at` sweeps**: the locked loop and thd rows name one bench each and carry no `at`,
+  so their runs cannot be split. The rows that add `at` (vcm, temp, step) already run in
+  parallel.
