@@ -714,7 +714,7 @@ Items 1–15 are from the first landing (circuit as it then was); 16 onwards fro
     (alterparam and reset), and every analysis ran on Sparse, ngspice's default solver. The
     landing CI of 922ae8c had taken 4294 s of the 7200, so a slower or busier machine went past. Fix: section 7. KLU in every bench without
     .noise; the gain code set by altering the gain-pin sources instead of alterparam and reset;
-    `.save` of what the post reads. Both runs together then take 3473 s here. No row, corner,
+    `.save` of what the post reads. Both runs together then took 3473 s and 4284 s in two runs here. No row, corner,
     code, level, sample or fault changed, and the figures are the same (section 7).
 
 ## 6. Margins: the trade table and the attempts
@@ -820,8 +820,11 @@ AMD EPYC, eight simulations at a time):
 | run | kedgegain spec | kedgegain faults | kg_core, all checks | sum |
 |---|---|---|---|---|
 | before: clean-clone CI of bdabebd, 2026-12-25 | 7659 s | 319 s | 255 s | 8232 s (137 min) |
-| after: `make` on this commit's circuits and benches, 2026-12-25 | 3075 s | 135 s | 263 s | 3473 s (57.9 min) |
+| after: `make` on the circuits and benches of b4241b1, 2026-12-25 | 3075 s | 135 s | 263 s | 3473 s (57.9 min) |
+| after: clean-clone CI of b4241b1, 2026-12-25 | 3791 s | 175 s | 318 s | 4284 s (71.4 min) |
 
+The two runs after the change gave the same figures in every digit but took 23 % apart: the
+machine's speed varies from run to run (the benches' run folders add up to 21,808 s and 26,627 s).
 The aim is 1800 s on 8 cores. It is not met on this machine, and it stands in signoff/pending
 as aim-signoff_cost. This machine ran the same runs about twice as slowly as the landing CI did
 (4294 s there for the whole CI of 922ae8c).
